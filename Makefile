@@ -1,0 +1,38 @@
+# Humiq: make sim runs the receiver at typical; make test runs the measurement tests and every sign-off
+# configuration, then prints what stays open. Only a last line of SIGNOFF PASS is signed off.
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all sim test unit signoff pending cases crossings clean
+
+all: test
+
+sim:
+	$(SIGNOFF) sim signoff/humiq.toml rx --corner tt
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# Each configuration runs whole; a SIGNOFF FAIL or ERROR exits non-zero and fails the target after the
+# others have run, so one failure does not hide another.
+signoff:
+	@status=0; for c in $(CONFIGS); do \
+	  echo "== signoff run $$c"; \
+	  $(SIGNOFF) run $$c || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "== signoff/pending: what is not met or not built yet"
+	@cat signoff/pending
+
+test: unit
+	@$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+# The bad-record cases of tests/cases are generated; this writes them again.
+cases:
+	$(PYTHON) tests/cases/make_cases.py
+
+clean:
+	rm -rf build

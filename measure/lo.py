@@ -1,0 +1,156 @@
+"""LO pulse figures from lo_gen's record at the switch gates (lo.dat: lo0, lo90, lo180, lo270).
+
+Over the last `periods` whole LO periods, each phase must give exactly one pulse a period. A pulse is
+timed where it crosses VDD/2 (rising to falling): its width and its centre.
+  gain_err_db    20 log10(sin(pi D_I) / sin(pi D_Q)), D_I the mean duty of lo0 and lo180, D_Q of lo90
+                 and lo270 (a 25 % pulse passes sin(pi D) of the fundamental)
+  phase_err_deg  quadrature error of the pulse centres, signed: the Q centre (lo90, and lo270 less half a
+                 period) less the I centre (lo0, and lo180 less half a period), less 90 deg; positive when
+                 Q comes late
+  width_i_ps, width_q_ps  mean pulse widths at VDD/2
+  gap_ps         the least time between one pulse falling through `gap_level` and the next pulse (of any
+                 phase) rising through it; negative when two switches overlap
+  edge_ps        the slowest 10-90 % edge of any phase
+"""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from records import MeasureError, db20, emit, main_guard, read_wrdata, run_dir, wrap_deg  # noqa: E402
+
+PHASES = ("lo0", "lo90", "lo180", "lo270")
+
+
+def parse(argv):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap.add_argument("--file", default=None, help="record to read (default: lo.dat in the run folder)")
+    ap.add_argument("--vdd", type=float, default=None, help="supply, V (default: $SIGNOFF_VDD)")
+    ap.add_argument("--f-lo", type=float, default=1.0e9, help="LO frequency, Hz")
+    ap.add_argument("--periods", type=int, default=4, help="whole LO periods measured at the end")
+    ap.add_argument("--gap-level", type=float, default=0.7,
+                    help="gate voltage at which a switch starts to conduct (VCM + Vth), V")
+    return ap.parse_args(argv)
+
+
+def crossings(t, v, level, rising):
+    """Times where v crosses `level` upwards (rising) or downwards, linearly interpolated."""
+    above = v > level
+    idx = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
+    frac = (level - v[idx]) / (v[idx + 1] - v[idx])
+    return t[idx] + frac * (t[idx + 1] - t[idx])
+
+
+def pulses(t, v, level, t0, period, count, name):
+    """(centre, width) of the one pulse that starts in each of `count` periods from t0."""
+    ups = crossings(t, v, level, True)
+    downs = crossings(t, v, level, False)
+    out = []
+    for k in range(count):
+        a, b = t0 + k * period, t0 + (k + 1) * period
+        starts = ups[(ups >= a) & (ups < b)]
+        if len(starts) != 1:
+            raise MeasureError(f"{name} rises through {level:.3g} V {len(starts)} times in LO period {k + 1} "
+                               f"of {count} ({a * 1e9:.3f} to {b * 1e9:.3f} ns); one pulse a period is needed")
+        ends = downs[downs > starts[0]]
+        if len(ends) == 0:
+            raise MeasureError(f"{name}: the pulse starting at {starts[0] * 1e9:.4f} ns never falls (truncated)")
+        out.append((0.5 * (starts[0] + ends[0]), ends[0] - starts[0]))
+    return out
+
+
+def edge_time(t, v, lo, hi):
+    """The slowest 10-90 % rise or fall of v."""
+    worst = 0.0
+    for rising in (True, False):
+        first = crossings(t, v, lo if rising else hi, rising)
+        second = crossings(t, v, hi if rising else lo, rising)
+        for c in first:
+            later = second[second > c]
+            if len(later):
+                worst = max(worst, later[0] - c)
+    return worst
+
+
+def circular_mean(angles):
+    return float(np.angle(np.mean(np.exp(1j * np.asarray(angles)))))
+
+
+def measure(rec, vdd, f_lo, periods, gap_level):
+    period = 1.0 / f_lo
+    t = rec.scale
+    waves = {p: rec.get(p, f"v({p})") for p in PHASES}
+    t1 = t[-1]
+    t0 = t1 - periods * period
+    if t0 < t[0]:
+        raise MeasureError(f"the record holds {(t1 - t[0]) / period:.2f} LO periods, {periods} are needed")
+    # Pulses are found in windows that start a quarter period before each phase's nominal rise, so that a
+    # pulse is never split by a window edge; phase k nominally rises k/4 period after lo0.
+    lo0_ups = crossings(t, waves["lo0"], vdd / 2, True)
+    lo0_ups = lo0_ups[lo0_ups >= t0]
+    if len(lo0_ups) == 0:
+        raise MeasureError("lo0 never rises in the measured window")
+    anchor = lo0_ups[0] - period / 8
+    count = int(math.floor((t1 - anchor) / period - 0.25))
+    if count < periods - 1:
+        raise MeasureError(f"only {count} whole LO periods after the first lo0 pulse of the window")
+    centres, widths = {}, {}
+    for k, p in enumerate(PHASES):
+        found = pulses(t, waves[p], vdd / 2, anchor + k * period / 4, period, count, p)
+        centres[p] = [c for c, _ in found]
+        widths[p] = float(np.mean([w for _, w in found]))
+    ref = anchor
+    ang = {p: [2 * math.pi * (c - ref) / period for c in centres[p]] for p in PHASES}
+    theta_i = circular_mean(ang["lo0"] + [a - math.pi for a in ang["lo180"]])
+    theta_q = circular_mean(ang["lo90"] + [a - math.pi for a in ang["lo270"]])
+    phase_err = wrap_deg(math.degrees(theta_q - theta_i) - 90.0)
+    d_i = 0.5 * (widths["lo0"] + widths["lo180"]) / period
+    d_q = 0.5 * (widths["lo90"] + widths["lo270"]) / period
+    gain_err = db20(math.sin(math.pi * d_i) / math.sin(math.pi * d_q))
+    # Gaps between pulses that follow each other in time, whatever their names: any two switches on at
+    # once short the RF pins to two baseband nodes.
+    spans = []
+    for p in PHASES:
+        ups = crossings(t, waves[p], gap_level, True)
+        downs = crossings(t, waves[p], gap_level, False)
+        for u in ups[ups >= t0]:
+            later = downs[downs > u]
+            if len(later):
+                spans.append((u, later[0]))
+    spans.sort()
+    gaps = [b[0] - a[1] for a, b in zip(spans, spans[1:])]
+    if not gaps:
+        raise MeasureError(f"no pulses through {gap_level} V were found")
+    edges = [edge_time(t[t >= t0], waves[p][t >= t0], 0.1 * vdd, 0.9 * vdd) for p in PHASES]
+    return {
+        "gain_err_db": gain_err,
+        "phase_err_deg": phase_err,
+        "width_i_ps": d_i * period * 1e12,
+        "width_q_ps": d_q * period * 1e12,
+        "gap_ps": min(gaps) * 1e12,
+        "edge_ps": max(edges) * 1e12,
+    }
+
+
+def main(argv=None):
+    args = parse(argv)
+    vdd = args.vdd
+    if vdd is None:
+        if "SIGNOFF_VDD" not in os.environ:
+            raise MeasureError("no supply given: pass --vdd or set SIGNOFF_VDD")
+        try:
+            vdd = float(os.environ["SIGNOFF_VDD"])
+        except ValueError:
+            raise MeasureError(f"SIGNOFF_VDD={os.environ['SIGNOFF_VDD']!r} is not a supply voltage") from None
+    path = args.file or os.path.join(run_dir(), "lo.dat")
+    figures = measure(read_wrdata(path), vdd, args.f_lo, args.periods, args.gap_level)
+    for name, value in figures.items():
+        emit(name, value)
+
+
+if __name__ == "__main__":
+    main_guard(main)

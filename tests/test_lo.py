@@ -1,0 +1,87 @@
+"""measure/lo.py on synthetic pulse trains with known widths, centres, gaps and edges."""
+
+import math
+
+import pytest
+
+import synth
+from lo import measure
+from records import MeasureError, read_wrdata
+
+
+def figures(tmp_path, gap_level=0.6, **kw):
+    path = tmp_path / "lo.dat"
+    synth.lo_record(str(path), **kw)
+    return measure(read_wrdata(str(path)), 1.2, 1e9, 4, gap_level)
+
+
+def test_ideal_quadrature(tmp_path):
+    f = figures(tmp_path, widths_ps=(245, 245, 245, 245))
+    assert f["gain_err_db"] == pytest.approx(0.0, abs=1e-4)
+    assert f["phase_err_deg"] == pytest.approx(0.0, abs=0.01)
+    assert f["width_i_ps"] == pytest.approx(245.0, abs=0.05)
+    assert f["gap_ps"] == pytest.approx(5.0, abs=0.1)
+
+
+@pytest.mark.parametrize("shift, err", [(2.7778, 1.0), (-2.7778, -1.0)])
+def test_phase_error_sign_follows_q_timing(tmp_path, shift, err):
+    f = figures(tmp_path, widths_ps=(240, 240, 240, 240), shifts_ps=(0, shift, 0, shift))
+    assert f["phase_err_deg"] == pytest.approx(err, abs=0.02)
+
+
+def test_i_late_reads_negative(tmp_path):
+    f = figures(tmp_path, widths_ps=(240, 240, 240, 240), shifts_ps=(2.7778, 0, 2.7778, 0))
+    assert f["phase_err_deg"] == pytest.approx(-1.0, abs=0.02)
+
+
+@pytest.mark.parametrize("wi, wq", [(250, 240), (240, 250)])
+def test_gain_error_from_duty_both_orders(tmp_path, wi, wq):
+    f = figures(tmp_path, widths_ps=(wi, wq, wi, wq), shifts_ps=(0, (wq - wi) / 2, 0, (wq - wi) / 2))
+    expected = 20 * math.log10(math.sin(math.pi * wi / 1000) / math.sin(math.pi * wq / 1000))
+    assert f["gain_err_db"] == pytest.approx(expected, abs=0.002)
+
+
+def test_swapped_q_phases_are_caught(tmp_path):
+    # lo90 and lo270 exchanged: Q is inverted, the centres read 180 deg off
+    f = figures(tmp_path, widths_ps=(240, 240, 240, 240), shifts_ps=(0, 500, 0, -500))
+    assert abs(f["phase_err_deg"]) == pytest.approx(180.0, abs=0.05)
+
+
+@pytest.mark.parametrize("shifts", [(0, 3, 0, 0), (0, 0, 3, 0)])
+def test_gap_is_the_least_in_either_order(tmp_path, shifts):
+    # 240 ps pulses leave 10 ps gaps; moving one pulse 3 ps late makes 13 ps before it and 7 ps after it
+    f = figures(tmp_path, widths_ps=(240, 240, 240, 240), shifts_ps=shifts, gap_level=0.6)
+    assert f["gap_ps"] == pytest.approx(7.0, abs=0.1)
+
+
+@pytest.mark.parametrize("edges", [(20, 20, 30, 20), (30, 20, 20, 20)])
+def test_edge_is_the_slowest_in_either_order(tmp_path, edges):
+    f = figures(tmp_path, widths_ps=(240, 240, 240, 240), edges_ps=edges)
+    assert f["edge_ps"] == pytest.approx(0.8 * 30, abs=0.2)
+
+
+def test_overlap_gives_negative_gap(tmp_path):
+    f = figures(tmp_path, widths_ps=(256, 256, 256, 256))
+    assert f["gap_ps"] == pytest.approx(-6.0, abs=0.1)
+
+
+def test_extra_pulse_fails(tmp_path):
+    path = tmp_path / "lo.dat"
+    synth.lo_record(str(path), widths_ps=(240, 240, 240, 240), names=("lo0", "lo90", "lo0x", "lo270"))
+    with pytest.raises(MeasureError, match="lo180"):
+        measure(read_wrdata(str(path)), 1.2, 1e9, 4, 0.6)
+
+
+def test_short_record_fails(tmp_path):
+    with pytest.raises(MeasureError, match="periods"):
+        figures(tmp_path, periods=2)
+
+
+def test_cli_needs_a_supply(tmp_path, measure_cli):
+    synth.lo_record(str(tmp_path / "lo.dat"))
+    env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": ""}
+    code, figs, out = measure_cli("lo.py", env=env)
+    assert code != 0 and not figs
+    code, figs, out = measure_cli("lo.py", env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2"})
+    assert code == 0, out
+    assert figs["phase_err_deg"][0] == pytest.approx(0.0, abs=0.01)
