@@ -28,10 +28,10 @@ XW270 lo270 vss cparasitic c=30f
 .ic v(xlo.ma)=0
 .control
 set num_threads=1
-tran 0.25p 6n 2n 1p
+tran 0.25p 6.55n 2.45n 1p
 * lo_gen power over the last four whole LO periods (the mixer's gates are its load)
-meas tran ivdd avg i(VDD) from=2n to=6n
-meas tran vvdd avg v(vdd) from=2n to=6n
+meas tran ivdd avg i(VDD) from=2.55n to=6.55n
+meas tran vvdd avg v(vdd) from=2.55n to=6.55n
 let lo_power_mw = -ivdd*vvdd*1e3
 echo "lo_power_mw = $&lo_power_mw"
 linearize v(lo0) v(lo90) v(lo180) v(lo270)

@@ -5,15 +5,16 @@
 * sel lines are VDD-domain logic; each gate makes its own complement, so an all-zero select leaves
 * every gate off. The whole range 0.1 V to VDD - 0.1 V passes: NMOS below mid-rail, PMOS above.
 *
-* One gate. NMOS 2/0.13 and PMOS 4/0.13: on resistance under 1.5 kohm over 0.1 V to VDD - 0.1 V at ss,
-* 1.08 V, a few ns against the buffer's 0.5 pF input; off, each gate puts about 6 fF of junction and
-* overlap on its input, far under the 30 fF allowed on a TIA output. Bulks on the rails.
+* One gate. NMOS 4/0.13 and PMOS 8/0.13: on resistance 0.25-0.6 kohm at the ends of the range and at
+* most 6.6 kohm mid-range (0.5-0.6 V, both devices weak) at ss, 1.08 V, -20 C: a few ns against the
+* buffer's input. Off, a gate puts 9 fF of junction and overlap on its input (ac, tt and ff), under
+* the 30 fF allowed on a TIA output. Bulks on the rails.
 .subckt tmux_tg a y sel vdd vss
-* complement of sel: minimum inverter, it only drives the PMOS gate.
-XINV_P selb sel vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XINV_N selb sel vss vss sg13_lv_nmos w=0.3u l=0.13u
-XTG_N  a sel  y vss sg13_lv_nmos w=2u l=0.13u
-XTG_P  a selb y vdd sg13_lv_pmos w=4u l=0.13u
+* complement of sel: a small inverter, it only drives the PMOS gate.
+XINV_P selb sel vdd vdd sg13_lv_pmos w=1u l=0.13u
+XINV_N selb sel vss vss sg13_lv_nmos w=0.5u l=0.13u
+XTG_N  a sel  y vss sg13_lv_nmos w=4u l=0.13u
+XTG_P  a selb y vdd sg13_lv_pmos w=8u l=0.13u
 .ends tmux_tg
 
 .subckt tmux in0 in1 in2 in3 in4 in5 in6 in7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 out vdd vss

@@ -76,10 +76,10 @@ def measure(rec, f_rf, f_lo, settle, window, step):
     f_if = abs(f_rf - f_lo)
     time = rec.scale
     t1 = time[-1]
-    if t1 < settle + window - 1e-12 or time[0] > 1e-12:
-        raise MeasureError(f"the record runs from {time[0] * 1e9:.4g} to {t1 * 1e9:.4g} ns; 0 to "
-                           f"{(settle + window) * 1e9:.4g} ns are needed ({settle * 1e9:.4g} ns of settling and "
-                           f"a {window * 1e9:.4g} ns window): truncated")
+    if t1 < settle + window - 1e-12 or time[0] > t1 - window + 1e-12:
+        raise MeasureError(f"the record runs from {time[0] * 1e9:.4g} to {t1 * 1e9:.4g} ns; the run needs "
+                           f"{settle * 1e9:.4g} ns of settling and then a {window * 1e9:.4g} ns window on record: "
+                           "truncated")
     t0 = t1 - window
     for f in (f_rf, f_if):
         periods = window * f

@@ -1,0 +1,59 @@
+* startup: bias and tia_core from a VDD ramp of tramp_us (0 V to {vdd}), VDDIO up throughout.
+* The mixer loads the baseband nodes (LO phases held low through 1 kohm, floating 100 ohm source);
+* the ib_buf sink pulls from a 4u/1u sg13_hv_pmos diode on VDDIO, as the test buffer has it; each
+* TIA output carries 0.53 pF (next stage and the mux's off input). VDD comes through 0.5 ohm.
+* Watched: ib (current into bias's ib), ib_buf (into bias's ib_buf), vcm, cm_i and cm_q (output
+* common mode of each TIA); 0 V sources between the blocks read the two currents.
+* Written: startup.dat (time, vdd at the block pins, the watched vectors) and, from an operating
+* point with the supply up, startup_ref.dat (the watched vectors). measure/startup.py gives t_start_us.
+.param tramp_us=1
+.param tstop_us={tramp_us + 3}
+
+Vsup vsup 0 dc {vdd} pwl(0 0 0.2u 0 {0.2u + tramp_us*1u} {vdd})
+Rsup vsup vdd 0.5
+Vio vddio 0 {vddio}
+Xb vdd 0 ibb vcm ibfb vref_n vref_p bias
+Vmib ibc ibb 0
+Vmbf ibfd ibfb 0
+Xbd ibfd ibfd vddio vddio sg13_hv_pmos w=4u l=1u ng=1
+Xc bbip bbin bbqp bbqn oip oin oqp oqn ibc vbias vcm tst vdd 0 tia_core
+Rtst tst 0 1k
+Xm rfp rfn lo lo lo lo bbip bbin bbqp bbqn 0 mixer
+Rlo lo 0 1k
+Rsp rfp rc 50
+Rsn rfn rc 50
+Rsc rc 0 1g
+XL1 oip 0 cparasitic c=0.53p
+XL2 oin 0 cparasitic c=0.53p
+XL3 oqp 0 cparasitic c=0.53p
+XL4 oqn 0 cparasitic c=0.53p
+
+.tran {tstop_us*0.25n} {tstop_us*1u}
+
+.control
+set wr_singlescale
+set wr_vecnames
+* healthy values: the operating point takes Vsup's dc value, the supply fully up
+op
+let ib = i(vmib)
+let ib_buf = i(vmbf)
+let vcm = v(vcm)
+let cm_i = (v(oip) + v(oin))/2
+let cm_q = (v(oqp) + v(oqn))/2
+wrdata startup_ref.dat ib ib_buf vcm cm_i cm_q
+let ib_ua = 1e6*ib
+let ibuf_ua = 1e6*ib_buf
+let supply_ma = -1e3*i(vsup)
+echo "ib_ua = $&ib_ua"
+echo "ib_buf_ua = $&ibuf_ua"
+echo "supply_ma = $&supply_ma"
+run
+let vdd = v(vdd)
+let ib = i(vmib)
+let ib_buf = i(vmbf)
+let vcm = v(vcm)
+let cm_i = (v(oip) + v(oin))/2
+let cm_q = (v(oqp) + v(oqn))/2
+wrdata startup.dat vdd ib ib_buf vcm cm_i cm_q
+.endc
+.end

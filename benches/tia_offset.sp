@@ -1,0 +1,60 @@
+* tia_offset: input-referred offset of the I TIA, LO off and tst on.
+* tia_core (with bias, the mixer's switches off and its C_BB1) sits in self-test: the tst gate shorts
+* bbip to bbin, so the differential output is the OTA offset times the DC noise gain
+* 1 + 2 R_F/(2 R_B + R_TG). The noise gain is found in the same run on a second, split copy of the
+* TIA (tia_ota + tia_fb, the cell's own halves, with its own bias and bank) that has 0 V sources in
+* series with its OTA gates: two operating points, 0 and +1 mV across them. vos_mv is the core's
+* differential I output divided by that gain (signed, mV, as a source at the OTA's + input).
+* Loads: 0.53 pF on each output (next stage and the mux's off input).
+
+Vsup vdd 0 {vdd}
+Rtst tst vdd 1k
+
+* the cell under test
+Xb vdd 0 ib vcm ibfb vref_n vref_p bias
+Rbf ibfb vdd 100k
+Xc bbip bbin bbqp bbqn oip oin oqp oqn ib vbias vcm tst vdd 0 tia_core
+Xm rfp rfn lo lo lo lo bbip bbin bbqp bbqn 0 mixer
+Rlo lo 0 1k
+Rsp rfp rc 50
+Rsn rfn rc 50
+Rsc rc 0 1g
+XL1 oip 0 cparasitic c=0.53p
+XL2 oin 0 cparasitic c=0.53p
+XL3 oqp 0 cparasitic c=0.53p
+XL4 oqn 0 cparasitic c=0.53p
+
+* the copy that gives the noise gain
+Xb2 vdd 0 ib2 vcm2 ibfb2 vref_n2 vref_p2 bias
+Rbf2 ibfb2 vdd 100k
+Xbank2 ib2 vbias2 vdd tia_bank
+Xm2 rfp2 rfn2 lo lo lo lo bb2p bb2n bb2qp bb2qn 0 mixer
+Rsp2 rfp2 rc2 50
+Rsn2 rfn2 rc2 50
+Rsc2 rc2 0 1g
+Xf2 bb2p bb2n in2p in2n o2p o2n ocm2 tst vdd 0 tia_fb
+Vgp g2p in2p dc 0
+Xo2 g2p in2n o2p o2n ocm2 vbias2 vcm2 vdd 0 tia_ota
+XL5 o2p 0 cparasitic c=0.53p
+XL6 o2n 0 cparasitic c=0.53p
+XQ2 bb2qp bb2qn o2qp o2qn vbias2 vcm2 tst vdd 0 tia
+XL7 o2qp 0 cparasitic c=0.53p
+XL8 o2qn 0 cparasitic c=0.53p
+
+.control
+op
+let vout = v(oip) - v(oin)
+let v0 = v(o2p) - v(o2n)
+alter vgp dc=1m
+op
+let v1 = v(o2p) - v(o2n)
+let ng = (v1 - op1.v0)/1m
+let vos = 1000*op1.vout/ng
+let voq = 1000*(op1.v(oqp) - op1.v(oqn))/ng
+let cm = (op1.v(oip) + op1.v(oin))/2
+echo "noise_gain = $&ng"
+echo "vos_mv = $&vos"
+echo "vos_q_mv = $&voq"
+echo "out_cm_v = $&cm"
+.endc
+.end
