@@ -3,6 +3,9 @@ lo_mc: lo_gen driving the mixer switches, pulse widths and centres at the switch
 * Mixer as the load, its RF and BB nodes held at VCM = 0.3 V (50 ohm on RF, 1 kohm on BB).
 * Each LO line carries an estimated 30 fF of wire (cparasitic): about 300 um of route to the switch row.
 * The divider starts from xlo.ma = 0 (.ic): a failed operating point would leave the latches metastable.
+* 2.45 to 7.7 ns is saved (0.25 ps after linearize): the divider has started by then, and whichever
+* state it started in, 5.25 LO periods hold four whole periods of all four phases after an lo0 pulse,
+* as measure/lo.py needs. Power is taken over four whole LO periods, 2.55 to 6.55 ns.
 .param tr_clk=30p tper=500p
 VDD vdd 0 {vdd}
 VSS vss 0 0
@@ -28,7 +31,7 @@ XW270 lo270 vss cparasitic c=30f
 .ic v(xlo.ma)=0
 .control
 set num_threads=1
-tran 0.25p 6.55n 2.45n 1p
+tran 0.25p 7.7n 2.45n 1p
 * lo_gen power over the last four whole LO periods (the mixer's gates are its load)
 meas tran ivdd avg i(VDD) from=2.55n to=6.55n
 meas tran vvdd avg v(vdd) from=2.55n to=6.55n

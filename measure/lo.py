@@ -85,19 +85,18 @@ def measure(rec, vdd, f_lo, periods, gap_level):
     t = rec.scale
     waves = {p: rec.get(p, f"v({p})") for p in PHASES}
     t1 = t[-1]
-    t0 = t1 - periods * period
-    if t0 < t[0]:
-        raise MeasureError(f"the record holds {(t1 - t[0]) / period:.2f} LO periods, {periods} are needed")
-    # Pulses are found in windows that start a quarter period before each phase's nominal rise, so that a
-    # pulse is never split by a window edge; phase k nominally rises k/4 period after lo0.
+    # The measured periods start a little before an lo0 pulse: windows of one period that begin an eighth
+    # of a period before each phase's nominal rise (phase k rises k/4 period after lo0), so that no pulse
+    # is split by a window edge. The anchor is the latest lo0 rise that leaves room for `periods` windows
+    # of every phase: the last lo270 pulse ends about `periods` periods after that rise.
     lo0_ups = crossings(t, waves["lo0"], vdd / 2, True)
-    lo0_ups = lo0_ups[lo0_ups >= t0]
-    if len(lo0_ups) == 0:
-        raise MeasureError("lo0 never rises in the measured window")
-    anchor = lo0_ups[0] - period / 8
-    count = int(math.floor((t1 - anchor) / period - 0.25))
-    if count < periods - 1:
-        raise MeasureError(f"only {count} whole LO periods after the first lo0 pulse of the window")
+    room = [r for r in lo0_ups if r - period / 8 >= t[0] and r + (periods + 1 / 16) * period <= t1]
+    if not room:
+        raise MeasureError(f"the record ({(t1 - t[0]) / period:.2f} LO periods) does not hold {periods} whole LO "
+                           "periods of all four phases after an lo0 pulse")
+    anchor = room[-1] - period / 8
+    count = periods
+    t0 = anchor
     centres, widths = {}, {}
     for k, p in enumerate(PHASES):
         found = pulses(t, waves[p], vdd / 2, anchor + k * period / 4, period, count, p)
