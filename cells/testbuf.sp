@@ -13,6 +13,9 @@
 * output at 0.6 V into 10 kohm, 60 uA of it the load's.
 * Off (buf_en low): every bias line is pulled to the rail that cuts its current, both output gates
 * to the rail that turns the output devices off; the input pair and the class-AB loop draw nothing.
+* The inner nodes this leaves with no device on are parked at the rail nearest their operating point
+* (tail at vss), so the receiver's operating point has no floating node; VDDIO off 3 nA at ff, 85 C,
+* 3.6 V.
 .subckt testbuf_amp inp inn out buf_en ib_buf vddio vdd vss
 
 * ---- Level shifter: buf_en (VDD) to en_h / enb_h (VDDIO), no static current.
@@ -124,7 +127,8 @@ XRZ2   zn    gn    vss   rppd w=1u l=30u
 
 * ---- Power-down: each line to the rail that cuts its current (minimum hv switches, off while on).
 * Parked so, the lines come back in order on waking: vbp (tens of ns), nbx and with it vbt and the
-* tail (0.3 us at cold), then the class-AB gates; the output settles within 1.5 us at cold.
+* tail (0.3 us at cold), then the class-AB gates; the output settles to 0.3 mV 1.2 us after
+* buf_en rises at cold (buf_wake).
 XOPU   gp    en_h  vddio vddio sg13_hv_pmos w=1u l=0.45u
 XBPU   vbp   en_h  vddio vddio sg13_hv_pmos w=1u l=0.45u
 XBTPU  vbt   en_h  vddio vddio sg13_hv_pmos w=1u l=0.45u
@@ -135,6 +139,28 @@ XOPD   gn    enb_h vss   vss   sg13_hv_nmos w=1u l=0.45u
 XNBPD  nbx   enb_h vss   vss   sg13_hv_nmos w=1u l=0.45u
 XCNPD  vcn   enb_h vss   vss   sg13_hv_nmos w=1u l=0.45u
 XABPD  vabn  enb_h vss   vss   sg13_hv_nmos w=1u l=0.45u
+* Parking of the inner nodes that the cut lines leave with every device on them off (no DC path:
+* the whole receiver's operating point failed at cold with them). Same minimum switches; each sits
+* with Vds = 0 when off, so it adds no VDDIO current, and only leakage and about 1 fF when on.
+* Operating points beside each (tt, vin 0.6 V, from .op).
+* folding nodes f1, f2 (0.38 V) to vss: one switch each, alike, so their leakage cancels.
+XF1PD  f1    enb_h vss   vss   sg13_hv_nmos w=1u l=0.45u
+XF2PD  f2    enb_h vss   vss   sg13_hv_nmos w=1u l=0.45u
+* tail (1.3 V) to vss, not to VDDIO: at VDDIO the input pair would conduct into the parked f1, f2.
+* At vss the pair has Vsg <= 0 and Vds = 0; on waking the tail source lifts it after the sinks.
+XTLPD  tail  enb_h vss   vss   sg13_hv_nmos w=1u l=0.45u
+* e1 (0.62 V, the diode-side twin of gn) to vss, as XOPD parks gn.
+XE1PD  e1    enb_h vss   vss   sg13_hv_nmos w=1u l=0.45u
+* replica folding node fbx (0.31 V) to vss, as f1, f2.
+XFBPD  fbx   enb_h vss   vss   sg13_hv_nmos w=1u l=0.45u
+* rn1 (0.66 V), midpoint of the vabn diode stack, to vss.
+XRNPD  rn1   enb_h vss   vss   sg13_hv_nmos w=1u l=0.45u
+* cascode sources s7, s8 (2.84 V) to VDDIO: a pair, alike.
+XS7PU  s7    en_h  vddio vddio sg13_hv_pmos w=1u l=0.45u
+XS8PU  s8    en_h  vddio vddio sg13_hv_pmos w=1u l=0.45u
+* rp1 (2.52 V), midpoint of the vabp diode stack, to VDDIO.
+XRPPU  rp1   en_h  vddio vddio sg13_hv_pmos w=1u l=0.45u
+* zp, zn need none: the nulling resistors tie them to the parked gp, gn.
 .ends testbuf_amp
 
 * The buffer: the amplifier with its inverting input on out. buf_loop opens this wire with a probe

@@ -75,3 +75,13 @@ bench and corner named.
   biases the same (op_match_mv).
 - **The startup post gave no figure.** Cause: measure/startup.py refuses a quantity without an absolute
   window. Fix: the windows stand in the post lines of startup and tia_recover in signoff/humiq.toml.
+
+## The whole receiver
+
+- **The receiver's operating point failed at cold** (rx, cold: "Transient op failed, timestep too small"; at
+  tt every DC method failed and only the transient operating point recovered). Cause: with buf_en low the
+  test buffer cut its bias lines but left inner nodes (f1, f2, e1, tail, s7, s8, fbx, rn1, rp1) with every
+  device on them off, so they floated. Shown by a copy of the deck with 1 Mohm bench resistors on those
+  nodes, which converged at once. Fix: minimum hv park switches driven by the level-shifted enable hold each
+  node at its nearer rail (the tail at vss, so the input pair stays off); every DC method now converges at
+  cold, tt and fast, and VDDIO draws 3 nA off at ff, 85 C, 3.6 V.

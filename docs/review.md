@@ -17,3 +17,11 @@ named; every figure names the run that made it and says schematic, extracted or 
 | R7 | start-up figure went negative on the 100 us ramp | measure/startup.py takes max(0, ...) from VDD settled within 1 %; tests/test_startup.py (early, late, overshoot); row bias_startup at both ramps | TBD |
 | R8 | first self-test reading came while the buffer woke | project row buf_wake at slow and cold; the sequencer's wait is not built yet (seq_tb pending) | TBD |
 | R9 | buffer error budget summed to exactly 5 mV | row buffer_error at every corner and input; aol_low_db and aol_high_db printed by buf_loop | TBD |
+
+## Second review (cases found by reading the plan and the specification; nothing was simulated by it)
+
+| # | case | test or run that shows it | status |
+|---|---|---|---|
+| C1 | a TIA has a second stable state with its outputs at VDD (R_F lifts the OTA inputs, the PMOS pair turns off), which no bench could find | tia_recover bench: supplies up, both TIAs' inputs and outputs start at VDD; project row tia_recover (<= 2 us, every corner). The startup bench now ramps bias and tia_core together and judges each TIA's output common mode (cm_i, cm_q) | fixed: a common-mode detector on the sensed output common mode drives two PMOS injectors into the first-stage outputs; without it the outputs stayed at VDD for the whole 2 us run |
+| C2 | skew between CLKP and CLKN becomes I/Q phase error directly (0.36 deg a ps), with no budget or bench | lo_skew bench: lo_gen with its mixer load, CLKN moved +2 and -2 ps; project row lo_skew_sensitivity (<= 0.052 deg a ps, every corner: 5 ps of skew then costs at most the 0.26 deg that the phase budget leaves) | fixed: the CLKP and CLKN chains are cross-coupled at half strength at both stages |
+| C3 | a bias that never starts could score 0 us in the start-up row, its bands being centred on its own dead final values | measure/startup.py centres each band on the healthy operating value, holds that value to an absolute window, and gives no figure when a quantity ends outside its band; tests/test_startup.py::test_dead_bias_fails and ::test_dead_operating_point_fails_on_its_window | fixed |
