@@ -34,7 +34,47 @@ outputs and bias nodes through an on-chip test multiplexer and a buffer on the 3
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from simulations of the **schematic** (no block is drawn yet) in ngspice 45 with
+the kit's models, made by `signoff run signoff/humiq.toml` (the whole sign-off: typical, slow, cold and fast
+corners, 30 fixed-seed mismatch samples where the row asks for them). "Worst" is the worst value over the
+row's corners, where it was found in brackets. Nothing here comes from the model or an extracted layout.
+
+| row of the specification | limit | worst (where) | status |
+|---|---|---|---|
+| conversion gain, available source voltage to differential I output | >= 15 dB | 20.16 dB (slow); 20.81 dB at tt | met, schematic |
+| S11 against 100 ohm, from incident and reflected waves | <= -8 dB | -11.49 dB (slow); -19.30 dB at tt | met, schematic |
+| TIA input-referred offset sigma at 27 C | <= 2 mV | 0.52 mV (tt, 30 samples) | met, schematic |
+| I/Q gain imbalance, worst corner + 3 sigma of LO and path mismatch | <= 0.3 dB | 0.194 dB (goal iq_gain_imbalance_db) | met, schematic |
+| I/Q phase imbalance, same basis | <= 2 deg | 1.06 deg (goal iq_phase_imbalance_deg) | met, schematic |
+| buffer error with three sigma of offset, 0.1 V to VDD - 0.1 V | <= 5 mV | 1.18 mV (slow, vin 0.1 V) | met, schematic |
+| power at typical, receiving, buffer off | <= 20 mW | 14.33 mW | met, schematic |
+| wanted over image sideband of I + jQ, whole receiver | >= 20 dB | 78.9 dB (slow); 81.6 dB at tt | met, schematic |
+| TIA loop phase margin, differential / common mode, three loadings | >= 45 deg | 75.6 / 74.2 deg (cold) | met, schematic |
+| test buffer loop phase margin into 20 pF and 10 kohm | >= 45 deg | 66.6 deg (cold) | met, schematic |
+| bias start-up after the supply settles, 0.1 and 100 us ramps | <= 2 us | 0.20 us (slow, 0.1 us ramp) | met, schematic |
+| model gain against the transistors | <= 0.5 dB | not built | open (signoff/pending) |
+| sequencer bench, reset test, slack, routing | 0 failures, 0 unknowns, >= 0 ns, 0 violations | not built | open (signoff/pending) |
+| stretch: DSB noise figure, estimated from .noise | <= 8 dB | 15.9 dB (slow); 14.3 dB at tt | missed, schematic (gates nothing; in signoff/pending) |
+| stretch: 16-QAM EVM from the model | <= 3 % | not built | open |
+
+Parts of the imbalance goals: systematic gain and phase imbalance of the whole receiver 0.0012 dB and
+0.010 deg (worst corner); LO generator mismatch sigma 0.058 dB and 0.31 deg; one switch-and-TIA path sigma
+0.019 dB and 0.114 deg (30 samples at tt each).
+
+The project's own rows, from the same run: the buffer woken with the mux already on its input is within
+0.006 mV at 2 us (slow and cold; limit 5 mV); the LO pulses never overlap (least gap through 0.7 V: 3.6 ps,
+fast); CLKP/CLKN skew moves the I/Q phase at most 0.042 deg a ps (cold; limit 0.052, so that 5 ps of skew
+costs at most 0.26 deg); both TIAs leave a state with inputs and outputs at VDD within 0.16 us (slow;
+limit 2 us).
+
+The clock: the retimed LO makes the I/Q phase independent of the divider's skew, but not of the clock's own
+duty cycle (about 0.27 dB of gain imbalance per 1 % of duty error, from the architecture's budget) nor of
+skew between CLKP and CLKN, which the user must hold within 5 ps.
+
+![I and Q outputs at tt](docs/plots/rx_iq_tt.png)
+![LO phases at tt](docs/plots/lo_pulses_tt.png)
+
+The plots are drawn by docs/plots/make_plots.py from the rx and lo_mc records of that run (schematic, tt).
 
 ## Use
 
@@ -67,4 +107,8 @@ SIGNOFF OPEN means that everything failing stands in signoff/pending, which `mak
 
 ## CI time
 
-CI_TIME
+One typical rx run (300 ns of transient of the whole receiver, `make sim`) took 20 minutes on one core of
+this 8-core machine while other simulations ran beside it (18:02 to 18:22 on 2026-12-21), about 4 s of CPU
+per simulated ns. The whole `signoff run signoff/humiq.toml` took 27.6 minutes on 8 cores (144 CPU-minutes),
+its length set by the rx runs at four corners, of which the fast corner's is the longest. CI aims at
+30 minutes and may take 120; `make test` adds about half a minute of unit tests.
