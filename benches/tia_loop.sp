@@ -15,7 +15,7 @@ vdd vdd 0 {vdd}
 .subckt tpath lo0 tst vdd vm=0 im=0 ph=0
 Xb vdd 0 ib vcm ib_buf vref_n vref_p bias
 Rbf ib_buf vdd 100k
-Xbank ib vbias vdd tia_bank
+Xbank ib vbias vdd 0 tia_bank
 Xm rfp rfn lo0 lg lg lg bbip bbin bbqp bbqn 0 mixer
 Rlg lg 0 1k
 Rsp rfp rc 50

@@ -27,7 +27,7 @@ XL4 oqn 0 cparasitic c=0.53p
 * the copy that gives the noise gain
 Xb2 vdd 0 ib2 vcm2 ibfb2 vref_n2 vref_p2 bias
 Rbf2 ibfb2 vdd 100k
-Xbank2 ib2 vbias2 vdd tia_bank
+Xbank2 ib2 vbias2 vdd 0 tia_bank
 Xm2 rfp2 rfn2 lo lo lo lo bb2p bb2n bb2qp bb2qn 0 mixer
 Rsp2 rfp2 rc2 50
 Rsn2 rfn2 rc2 50

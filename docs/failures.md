@@ -70,6 +70,10 @@ bench and corner named.
 - **TIA common-mode start-up 0.25 us at tt and 0.27 us at slow**, near the 0.3 us budget. Cause: the 40 uA
   bank diode slewed about 10 pF of gate line and 2 pF of filter, and 2 pF on VCM. Fix: 0.5 pF on the line,
   second-stage loads 260u/0.25u, 1 pF on VCM: 0.14 us at tt, 0.20 us at slow.
+- **The bank's 2 kohm rppd had its body terminal on VDD** (found by reading cells/tia_core.sp). Cause: the
+  bank subcircuit had no ground port, so the resistor's substrate terminal went to the only rail there.
+  Fix: tia_bank takes vss and the resistor's body goes to the substrate; tia_loop and tia_offset at tt
+  gave the same margins and offsets after the change.
 - **tia_loop stopped with "unknown subckt tia_bank".** Cause: signoff passes in only the cells that a deck
   instantiates by name. Fix: the deck also instantiates a whole tia_core, and checks that its split copy
   biases the same (op_match_mv).
