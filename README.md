@@ -37,7 +37,9 @@ outputs and bias nodes through an on-chip test multiplexer and a buffer on the 3
 All figures below come from simulations of the **schematic** (no block is drawn yet) in ngspice 45 with
 the kit's models, made by `signoff run signoff/humiq.toml` (the whole sign-off: typical, slow, cold and fast
 corners, 30 fixed-seed mismatch samples where the row asks for them). "Worst" is the worst value over the
-row's corners, where it was found in brackets. Nothing here comes from the model or an extracted layout.
+row's corners, with the corner in brackets. Nothing here comes from the model or an extracted layout. The
+specification judges the TIAs extracted; until tia_core is drawn (signoff/pending) its rows stand on the
+schematic.
 
 | row of the specification | limit | worst (where) | status |
 |---|---|---|---|
