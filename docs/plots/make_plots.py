@@ -40,8 +40,9 @@ def main():
         fig, ax = plt.subplots(figsize=(6, 2.6), dpi=100)
         for name in ("lo0", "lo90", "lo180", "lo270"):
             ax.plot((t[keep] - t[0]) * 1e9, rec.get(name, f"v({name})")[keep], label=name)
-        ax.set_xlabel("time (ns)")
+        ax.set_xlabel("time from the start of the saved record (ns)")
         ax.set_ylabel("V at the switch gates")
+        ax.set_ylim(-0.1, 1.65)
         ax.set_title("lo_mc bench, tt, schematic: retimed 25 % LO phases", fontsize=9)
         ax.legend(fontsize=7, loc="upper right", ncol=4)
         ax.grid(alpha=0.3)

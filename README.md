@@ -36,7 +36,8 @@ outputs and bias nodes through an on-chip test multiplexer and a buffer on the 3
 
 All figures below come from simulations of the **schematic** (no block is drawn yet) in ngspice 45 with
 the kit's models, made by `signoff run signoff/humiq.toml` (the whole sign-off: typical, slow, cold and fast
-corners, 30 fixed-seed mismatch samples where the row asks for them). "Worst" is the worst value over the
+corners, 30 fixed-seed mismatch samples where the row asks for them), as `make test` ran it through .ci/run
+in a fresh clone on 2026-12-21; its verdict was SIGNOFF OPEN, every failing row standing in signoff/pending. "Worst" is the worst value over the
 row's corners, with the corner in brackets. Nothing here comes from the model or an extracted layout. The
 specification judges the TIAs extracted; until tia_core is drawn (signoff/pending) its rows stand on the
 schematic.
@@ -111,6 +112,6 @@ SIGNOFF OPEN means that everything failing stands in signoff/pending, which `mak
 
 One typical rx run (300 ns of transient of the whole receiver, `make sim`) took 20 minutes on one core of
 this 8-core machine while other simulations ran beside it (18:02 to 18:22 on 2026-12-21), about 4 s of CPU
-per simulated ns. The whole `signoff run signoff/humiq.toml` took 27.6 minutes on 8 cores (144 CPU-minutes),
-its length set by the rx runs at four corners, of which the fast corner's is the longest. CI aims at
-30 minutes and may take 120; `make test` adds about half a minute of unit tests.
+per simulated ns. The whole of .ci/run in a fresh clone took 27 minutes 40 seconds on 8 cores (143
+CPU-minutes), of which the unit tests took 34 seconds; its length is set by the rx runs at four corners, the
+fast corner's the longest. CI aims at 30 minutes and may take 120.
