@@ -111,7 +111,7 @@ SIGNOFF OPEN means that everything failing stands in signoff/pending, which `mak
 ## CI time
 
 One typical rx run (300 ns of transient of the whole receiver, `make sim`) took 20 minutes on one core of
-this 8-core machine while other simulations ran beside it (18:02 to 18:22 on 2026-12-21), about 4 s of CPU
+this 8-core machine while other simulations ran beside it (18:02 to 18:22 on 2026-12-21, with the blocks' first cuts), about 4 s of CPU
 per simulated ns. The whole of .ci/run in a fresh clone took 27 minutes 40 seconds on 8 cores (143
 CPU-minutes), of which the unit tests took 34 seconds; its length is set by the rx runs at four corners, the
 fast corner's the longest. CI aims at 30 minutes and may take 120.
