@@ -95,15 +95,12 @@ def measure(rec, vdd, f_lo, periods, gap_level):
         raise MeasureError(f"the record ({(t1 - t[0]) / period:.2f} LO periods) does not hold {periods} whole LO "
                            "periods of all four phases after an lo0 pulse")
     anchor = room[-1] - period / 8
-    count = periods
-    t0 = anchor
     centres, widths = {}, {}
     for k, p in enumerate(PHASES):
-        found = pulses(t, waves[p], vdd / 2, anchor + k * period / 4, period, count, p)
+        found = pulses(t, waves[p], vdd / 2, anchor + k * period / 4, period, periods, p)
         centres[p] = [c for c, _ in found]
         widths[p] = float(np.mean([w for _, w in found]))
-    ref = anchor
-    ang = {p: [2 * math.pi * (c - ref) / period for c in centres[p]] for p in PHASES}
+    ang = {p: [2 * math.pi * (c - anchor) / period for c in centres[p]] for p in PHASES}
     theta_i = circular_mean(ang["lo0"] + [a - math.pi for a in ang["lo180"]])
     theta_q = circular_mean(ang["lo90"] + [a - math.pi for a in ang["lo270"]])
     phase_err = wrap_deg(math.degrees(theta_q - theta_i) - 90.0)
@@ -116,7 +113,7 @@ def measure(rec, vdd, f_lo, periods, gap_level):
     for p in PHASES:
         ups = crossings(t, waves[p], gap_level, True)
         downs = crossings(t, waves[p], gap_level, False)
-        for u in ups[ups >= t0]:
+        for u in ups[ups >= anchor]:
             later = downs[downs > u]
             if len(later):
                 spans.append((u, later[0]))
@@ -124,7 +121,8 @@ def measure(rec, vdd, f_lo, periods, gap_level):
     gaps = [b[0] - a[1] for a, b in zip(spans, spans[1:])]
     if not gaps:
         raise MeasureError(f"no pulses through {gap_level} V were found")
-    edges = [edge_time(t[t >= t0], waves[p][t >= t0], 0.1 * vdd, 0.9 * vdd) for p in PHASES]
+    after = t >= anchor
+    edges = [edge_time(t[after], waves[p][after], 0.1 * vdd, 0.9 * vdd) for p in PHASES]
     return {
         "gain_err_db": gain_err,
         "phase_err_deg": phase_err,
