@@ -16,7 +16,8 @@ bench and corner named.
 - **buf_wake at cold not settled at 2 us** (tens of mV of overshoot, 0.2 mV left). Cause: the tail mirror
   came up 0.3 us before the large folded-sink gate line, pumped the folding nodes to 2.3 V, cut off the
   cascodes, and the floating NMOS charged the output NMOS gate high. Fix: the tail is derived from the sink
-  line, and the PMOS bias line uses small units; within 0.3 mV 1.07 us after enable at cold.
+  line, and the PMOS bias line uses small units; within 0.3 mV 1.07 us after enable at cold (1.18 us once
+  the parking switches below went in).
 - **Mux mid-range on-resistance 17 kohm** at ss, 1.08 V, -20 C (own deck, gates 2/4 um): both devices weak
   at 0.5 to 0.6 V. Fix: 4/8 um gates, 6.6 kohm, with 9 fF off on each input.
 
