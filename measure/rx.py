@@ -1,7 +1,7 @@
 """Figures of the whole receiver from the rx deck's record (rx.dat).
 
-The deck writes, over the whole run: emf (the source EMF, differential), vport (v(rfp) - v(rfn) at the
-chip pins), iport (current into the RFP pin, which leaves by RFN), outi and outq (differential I and Q
+The deck writes, over at least the window (rx.sp saves from 100 ns to its end at 300 ns): emf (the
+source EMF, differential), vport (v(rfp) - v(rfn) at the chip pins), iport (current into the RFP pin, which leaves by RFN), outi and outq (differential I and Q
 outputs), outip outin outqp outqn (the single-ended outputs, for their DC), vdd and ivdd, vddio and
 ivddio (each supply's voltage and the current it delivers).
 
