@@ -1,14 +1,9 @@
-* buf: test mux and test buffer on, output into the tester's 20 pF || 10 kohm; err_mv at t0 + 2 us
-* in0 sits at the far end of the input range, in1 at vin, both from 1 kohm sources (a TIA output or a
-* bias node). The run starts settled on in0; at t0 = 50 ns the select moves from sel0 to sel1 through
-* 1 kohm with 100 ps edges, and err_mv = v(out) - vin, in mV, signed, 2 us later.
-* ib_buf comes from the bias block itself (cells/bias.sp, about 5.6 uA at tt).
+Humiq buf: test mux and buffer on, error 2 us after the select steps to vin
 .param vin=0.6
 .param vfar={vin < vdd/2 ? vdd - 0.1 : 0.1}
 VDD vdd 0 {vdd}
 VIO vddio 0 {vddio}
-* mux inputs: in0 far end, in1 at vin, in2/in3 at 0.3 V (TIA outputs), 1 kohm each; in4..in7 are
-* the bias block's vcm, vref_n, vref_p and the bank gate
+* mux inputs: in0 at the far end of the range, in1 at vin
 VS0 s0 0 {vfar}
 RS0 s0 in0 1k
 VS1 s1 0 {vin}
@@ -16,7 +11,7 @@ RS1 s1 in1 1k
 VSR sr 0 0.3
 RS2 sr in2 1k
 RS3 sr in3 1k
-* selects through 1 kohm, 100 ps edges; sel2..sel7 held low
+* select steps from sel0 to sel1 at 50 ns
 VSEL0 q0 0 pulse({vdd} 0 50n 100p 100p 10u 20u)
 RSEL0 q0 sel0 1k
 VSEL1 q1 0 pulse(0 {vdd} 50n 100p 100p 10u 20u)
@@ -27,11 +22,10 @@ RSEL4 sel4 0 1k
 RSEL5 sel5 0 1k
 RSEL6 sel6 0 1k
 RSEL7 sel7 0 1k
-* buffer enabled through 1 kohm
+* enable
 VEN ens 0 {vdd}
 REN ens en 1k
-* the bias block (cells/bias.sp) sinks ib_buf; its TIA-bank sink is loaded by a stand-in for
-* tia_core's bank diode (lv PMOS 40u/1u, as drawn there)
+* bias, with a stand-in for the tia_core bank diode
 XBIAS vdd 0 ibt vcm ib vref_n vref_p bias
 XIBD ibt ibt vdd vdd sg13_lv_pmos w=40u l=1u ng=4
 XMUX in0 in1 in2 in3 vcm vref_n vref_p ibt sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 bin vdd 0 tmux

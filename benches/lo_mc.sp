@@ -1,11 +1,4 @@
-lo_mc: lo_gen driving the mixer switches, pulse widths and centres at the switch gates
-* Clocks: 2 GHz, rail to rail, 30 ps edges, 50 % duty, 50 ohm per side. lo_en through 1 kohm, 100 ps edge.
-* Mixer as the load, its RF and BB nodes held at VCM = 0.3 V (50 ohm on RF, 1 kohm on BB).
-* Each LO line carries an estimated 30 fF of wire (cparasitic): about 300 um of route to the switch row.
-* The divider starts from xlo.ma = 0 (.ic): a failed operating point would leave the latches metastable.
-* 2.45 to 7.7 ns is saved (0.25 ps after linearize): the divider has started by then, and whichever
-* state it started in, 5.25 LO periods hold four whole periods of all four phases after an lo0 pulse,
-* as measure/lo.py needs. Power is taken over four whole LO periods, 2.55 to 6.55 ns.
+Humiq lo_mc: lo_gen into the mixer switches, LO pulse widths, centres and gaps
 .param tr_clk=30p tper=500p
 VDD vdd 0 {vdd}
 VSS vss 0 0
@@ -28,11 +21,13 @@ XW0 lo0 vss cparasitic c=30f
 XW90 lo90 vss cparasitic c=30f
 XW180 lo180 vss cparasitic c=30f
 XW270 lo270 vss cparasitic c=30f
+* divider start state: a failed operating point would leave the latches metastable
 .ic v(xlo.ma)=0
 .control
 set num_threads=1
+* from 2.45 ns, 5.25 LO periods hold four whole periods of every phase after an lo0 pulse
 tran 0.25p 7.7n 2.45n 1p
-* lo_gen power over the last four whole LO periods (the mixer's gates are its load)
+* power over four whole LO periods
 meas tran ivdd avg i(VDD) from=2.55n to=6.55n
 meas tran vvdd avg v(vdd) from=2.55n to=6.55n
 let lo_power_mw = -ivdd*vvdd*1e3

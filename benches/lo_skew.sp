@@ -1,9 +1,4 @@
-lo_skew: I/Q phase error of lo_gen against skew between CLKP and CLKN
-* lo_gen driving the mixer as in lo_mc (RF and BB nodes at VCM = 0.3 V, 30 fF of wire on each LO line).
-* CLKN is delayed by skew_ps against CLKP: one run at +2 ps and one at -2 ps (alterparam). Pulse centres at
-* VDD/2 over one LO period starting at the first lo0 rise after 3.2 ns:
-*   phase_err = ((c90 + c270) - (c0 + c180))/2 - T/4, in degrees, positive when Q comes late.
-* skew_sens_deg_per_ps = (err(+2) - err(-2))/4; skew_allow_ps is the skew that moves the phase 0.26 deg.
+Humiq lo_skew: I/Q phase error of lo_gen per ps of CLKP/CLKN skew
 .param tr_clk=30p tper=500p skew_ps=2 tbase=20p
 VDD vdd 0 {vdd}
 VSS vss 0 0
@@ -26,11 +21,13 @@ XW0 lo0 vss cparasitic c=30f
 XW90 lo90 vss cparasitic c=30f
 XW180 lo180 vss cparasitic c=30f
 XW270 lo270 vss cparasitic c=30f
+* divider start state
 .ic v(xlo.ma)=0
 .control
 set num_threads=1
 let errs = vector(2)
 let k = 0
+* CLKN late by 2 ps, then early by 2 ps; phase error from the pulse centres at VDD/2
 foreach sk 2 -2
   alterparam skew_ps = $sk
   reset

@@ -1,19 +1,15 @@
-Humiq rx: the whole receiver in receive mode, a 1.010 GHz tone at -40 dBm available from 100 ohm
-* Receive mode: lo_en high, tst low, buffer off, every mux select low. The run starts from the DC
-* operating point with the supplies up (start-up is the startup bench's row): 100 ns of settling, then a
-* 200 ns window, 2 IF periods and 202 RF periods, which measure/rx.py reads from rx.dat.
+Humiq rx: the whole receiver in receive mode, 1.010 GHz at -40 dBm available from 100 ohm
 .include top/rx_top.sp
 
-* -40 dBm available on 100 ohm: EMF rms = sqrt(4 R P) = sqrt(4 * 100 * 1e-7) = 6.32 mV, 8.944 mV peak.
+* -40 dBm available on 100 ohm: 6.32 mV rms of EMF
 .param emf_pk = 8.944m
 .param frf = 1.010G
 
-* Supplies.
+* supplies
 Vvdd   vdd   0 {vdd}
 Vvddio vddio 0 {vddio}
 
-* RF source: a balun's floating secondary, 50 ohm a side, centre to ground through 1 Gohm, so the pins
-* carry no DC. Vsense reads the current into the RFP pin (it leaves by RFN).
+* RF source, a balun's floating secondary; Vsense reads the current into RFP
 Vrfp sp  ctr sin(0 {emf_pk/2} {frf})
 Vrfn ctr sn  sin(0 {emf_pk/2} {frf})
 Rctr ctr 0 1G
@@ -21,13 +17,13 @@ Rsp  sp rp_s 50
 Vsense rp_s rfp 0
 Rsn  sn rfn 50
 
-* 2 GHz clock, rail to rail, 50 % duty at VDD/2, 30 ps edges, 50 ohm a side; CLKN is CLKP's complement.
+* 2 GHz clock, 50 % duty, 30 ps edges
 Vckp ckp_s 0 pulse(0 {vdd} 0 30p 30p 220p 500p)
 Vckn ckn_s 0 pulse({vdd} 0 0 30p 30p 220p 500p)
 Rckp ckp_s clkp 50
 Rckn ckn_s clkn 50
 
-* Controls through 1 kohm: receive mode.
+* receive mode
 Vloen loen_s 0 {vdd}
 Rloen loen_s lo_en 1k
 Vctl0 ctl0 0 0
@@ -45,7 +41,7 @@ Rsel7 ctl0 sel7 1k
 XDUT rfp rfn clkp clkn lo_en tst buf_en sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
 + outip outin outqp outqn atest vdd vddio 0 rx_top
 
-* The next stage on each baseband output (a baseband filter's input), and the tester on ATEST.
+* next stage and tester loads
 Cnip outip 0 0.5p
 Cnin outin 0 0.5p
 Cnqp outqp 0 0.5p
@@ -53,7 +49,7 @@ Cnqn outqn 0 0.5p
 Cat  atest 0 20p
 Rat  atest 0 10k
 
-* The divider starts in a defined state (a failed operating point would leave it metastable).
+* divider start state
 .ic v(xdut.xlo.ma)=0
 
 .save v(sp) v(sn) v(rfp) v(rfn) i(vsense) v(outip) v(outin) v(outqp) v(outqn) v(vdd) v(vddio) i(vvdd) i(vvddio)

@@ -1,20 +1,16 @@
-* startup: bias and tia_core from a VDD ramp of tramp_us (0 V to {vdd}), VDDIO up throughout.
-* The mixer loads the baseband nodes (LO phases held low through 1 kohm, floating 100 ohm source);
-* the ib_buf sink pulls from a 4u/1u sg13_hv_pmos diode on VDDIO, as the test buffer has it; each
-* TIA output carries 0.53 pF (next stage and the mux's off input). VDD comes through 0.5 ohm.
-* Watched: ib (current into bias's ib), ib_buf (into bias's ib_buf), vcm, cm_i and cm_q (output
-* common mode of each TIA); 0 V sources between the blocks read the two currents.
-* Written: startup.dat (time, vdd at the block pins, the watched vectors) and, from an operating
-* point with the supply up, startup_ref.dat (the watched vectors). measure/startup.py gives t_start_us.
+Humiq startup: bias and tia_core from a VDD ramp of tramp_us
 .param tramp_us=1
 .param tstop_us={tramp_us + 3}
 
+* supply ramp through 0.5 ohm
 Vsup vsup 0 dc {vdd} pwl(0 0 0.2u 0 {0.2u + tramp_us*1u} {vdd})
 Rsup vsup vdd 0.5
 Vio vddio 0 {vddio}
 Xb vdd 0 ibb vcm ibfb vref_n vref_p bias
+* current probes between the blocks
 Vmib ibc ibb 0
 Vmbf ibfd ibfb 0
+* test buffer's diode
 Xbd ibfd ibfd vddio vddio sg13_hv_pmos w=4u l=1u ng=1
 Xc bbip bbin bbqp bbqn oip oin oqp oqn ibc vbias vcm tst vdd 0 tia_core
 Rtst tst 0 1k
@@ -33,7 +29,7 @@ XL4 oqn 0 cparasitic c=0.53p
 .control
 set wr_singlescale
 set wr_vecnames
-* healthy values: the operating point takes Vsup's dc value, the supply fully up
+* healthy values, supply fully up
 op
 let ib = i(vmib)
 let ib_buf = i(vmbf)

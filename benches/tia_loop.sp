@@ -1,16 +1,9 @@
-* tia_loop: TIA loop gain, differential and common mode, in receive, LO-off and tst loading.
-* Tian probe (Tian et al., 2001, "Striving for small-signal stability") at the OTA output: a series
-* 0 V source between tia_ota's output (op/on) and tia_fb's output node (outp/outn, which carries
-* R_F, C_F, the CM sense and the load), and a 0 A current source into the load side. One copy of the
-* path for each loading, mode (DM: the n-side probe in antiphase; CM: in phase) and injection
-* (voltage or current), so one .ac serves all twelve. Each copy has its own bias, bank, mixer and a
-* loaded Q TIA, as tia_core has them. T = (Tv Ti - 1)/(Tv + Ti + 2), Tv = -v(op)/v(outp) with the
-* voltage probe, Ti = i/(1 - i), i the current through the voltage probe with the current probe.
-* Loads: each output 0.5 pF next stage plus 30 fF of the test mux's off input (cparasitic).
-* Receive: lo0 held on through 1 kohm, RFP-BBIP and RFN-BBIN on to a floating 100 ohm source
-* (centre to ground through 1 Gohm); LO off: all four phases low; tst: LO off and tst high.
+Humiq tia_loop: TIA loop gain, differential and common mode, in three loadings
 
 vdd vdd 0 {vdd}
+
+* One copy of the path for each loading, mode and injection, with a Tian probe between the OTA
+* output and the feedback network (M. Tian et al., "Striving for small-signal stability", 2001).
 
 .subckt tpath lo0 tst vdd vm=0 im=0 ph=0
 Xb vdd 0 ib vcm ib_buf vref_n vref_p bias
@@ -51,8 +44,7 @@ Xtst_dm_i l0of t_on vdd tpath vm=0 im=1 ph=180
 Xtst_cm_v l0of t_on vdd tpath vm=1 im=0 ph=0
 Xtst_cm_i l0of t_on vdd tpath vm=0 im=1 ph=0
 
-* The whole tia_core in the same LO-off loading, closed: its output CM is compared with the split
-* copies' (tia_ota + tia_fb) to show that the probed copies bias as the cell does.
+* the whole cell, closed, to show that the split copies bias as it does
 Xrb vdd 0 rib rvcm rib_buf rvn rvp bias
 Rrbf rib_buf vdd 100k
 Xrm rrfp rrfn l0of rlg rlg rlg rbip rbin rbqp rbqn 0 mixer
@@ -82,7 +74,7 @@ foreach ld rx lo_off tst
     wrdata loop_pm_{$md}_deg__{$ld}.dat loopgain
   end
 end
-* DM loop gain at 10 MHz in receive loading (path_mc's): grid point 200 of 50 a decade from 1 kHz.
+* DM loop gain at 10 MHz in receive loading, grid point 200
 let tv = -v(xrx_dm_v.op)/v(xrx_dm_v.outp)
 let ia = v.xrx_dm_i.vip#branch
 let ti = ia/(1 - ia)

@@ -1,16 +1,9 @@
-* tia_offset: input-referred offset of the I TIA, LO off and tst on.
-* tia_core (with bias, the mixer's switches off and its C_BB1) sits in self-test: the tst gate shorts
-* bbip to bbin, so the differential output is the OTA offset times the DC noise gain
-* 1 + 2 R_F/(2 R_B + R_TG). The noise gain is found in the same run on a second, split copy of the
-* TIA (tia_ota + tia_fb, the cell's own halves, with its own bias and bank) that has 0 V sources in
-* series with its OTA gates: two operating points, 0 and +1 mV across them. vos_mv is the core's
-* differential I output divided by that gain (signed, mV, as a source at the OTA's + input).
-* Loads: 0.53 pF on each output (next stage and the mux's off input).
+Humiq tia_offset: input-referred offset of the I TIA, LO off and tst on
 
 Vsup vdd 0 {vdd}
 Rtst tst vdd 1k
 
-* the cell under test
+* cell under test
 Xb vdd 0 ib vcm ibfb vref_n vref_p bias
 Rbf ibfb vdd 100k
 Xc bbip bbin bbqp bbqn oip oin oqp oqn ib vbias vcm tst vdd 0 tia_core
@@ -24,7 +17,7 @@ XL2 oin 0 cparasitic c=0.53p
 XL3 oqp 0 cparasitic c=0.53p
 XL4 oqn 0 cparasitic c=0.53p
 
-* the copy that gives the noise gain
+* Split copy for the noise gain: two operating points, 0 and 1 mV in series with its OTA's + input.
 Xb2 vdd 0 ib2 vcm2 ibfb2 vref_n2 vref_p2 bias
 Rbf2 ibfb2 vdd 100k
 Xbank2 ib2 vbias2 vdd 0 tia_bank

@@ -1,12 +1,6 @@
-* tia_recover: the TIAs leave the state with both outputs at VDD.
-* Supplies up, bias running; at t = 0 every TIA output, OTA input (inner net X.xi.inp/inn) and
-* baseband node is held at VDD by .ic through the operating point (the bias is solved with them
-* held), then released. Without a recovery path this state holds: R_F keeps the OTA inputs at VDD
-* and the PMOS pair off. The mixer loads the baseband nodes with the LO held low (the slowest CM
-* loading: inputs on C_BB1 + C_BB2 alone); loads, ib_buf diode and probes as in startup.
-* Written: startup.dat (time, vdd, ib, ib_buf, vcm, cm_i, cm_q) and startup_ref.dat from the
-* healthy operating point (no .ic); measure/startup.py gives t_start_us, the time to return.
+Humiq tia_recover: both TIAs leave the state with inputs and outputs at VDD
 
+* supplies up
 Vsup vsup 0 dc {vdd}
 Rsup vsup vdd 0.5
 Vio vddio 0 {vddio}
@@ -26,7 +20,7 @@ XL2 oin 0 cparasitic c=0.53p
 XL3 oqp 0 cparasitic c=0.53p
 XL4 oqn 0 cparasitic c=0.53p
 
-* the stuck start: outputs, OTA inputs and baseband nodes at VDD
+* stuck start: outputs, OTA inputs and baseband nodes at VDD
 .ic v(oip)={vdd} v(oin)={vdd} v(oqp)={vdd} v(oqn)={vdd}
 .ic v(xc.xi.inp)={vdd} v(xc.xi.inn)={vdd} v(xc.xq.inp)={vdd} v(xc.xq.inn)={vdd}
 .ic v(bbip)={vdd} v(bbin)={vdd} v(bbqp)={vdd} v(bbqn)={vdd}
@@ -42,7 +36,7 @@ let vcm = v(vcm)
 let cm_i = (v(oip) + v(oin))/2
 let cm_q = (v(oqp) + v(oqn))/2
 wrdata startup_ref.dat ib ib_buf vcm cm_i cm_q
-* the transient starts from the .ic state (the .op above ignores .ic)
+* the .op above ignores .ic; the transient starts from it
 run
 let vdd = v(vdd)
 let ib = i(vmib)

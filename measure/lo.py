@@ -1,17 +1,4 @@
-"""LO pulse figures from lo_gen's record at the switch gates (lo.dat: lo0, lo90, lo180, lo270).
-
-Over the last `periods` whole LO periods, each phase must give exactly one pulse a period. A pulse is
-timed where it crosses VDD/2 (rising to falling): its width and its centre.
-  gain_err_db    20 log10(sin(pi D_I) / sin(pi D_Q)), D_I the mean duty of lo0 and lo180, D_Q of lo90
-                 and lo270 (a 25 % pulse passes sin(pi D) of the fundamental)
-  phase_err_deg  quadrature error of the pulse centres, signed: the Q centre (lo90, and lo270 less half a
-                 period) less the I centre (lo0, and lo180 less half a period), less 90 deg; positive when
-                 Q comes late
-  width_i_ps, width_q_ps  mean pulse widths at VDD/2
-  gap_ps         the least time between one pulse falling through `gap_level` and the next pulse (of any
-                 phase) rising through it; negative when two switches overlap
-  edge_ps        the slowest 10-90 % edge of any phase
-"""
+"""LO pulse figures from lo_gen's record at the switch gates (lo.dat)."""
 
 import argparse
 import math
@@ -81,6 +68,15 @@ def circular_mean(angles):
 
 
 def measure(rec, vdd, f_lo, periods, gap_level):
+    """Figures over the last `periods` whole LO periods, each phase giving exactly one pulse a period,
+    timed where it crosses VDD/2.
+
+    gain_err_db is 20 log10(sin(pi D_I) / sin(pi D_Q)), D_I the mean duty of lo0 and lo180 and D_Q that
+    of lo90 and lo270. phase_err_deg is the Q centre less the I centre less 90 deg (lo180 and lo270 taken
+    half a period back), positive when Q comes late. gap_ps is the least time between one pulse falling
+    through `gap_level` and the next pulse of any phase rising through it, negative for an overlap.
+    edge_ps is the slowest 10-90 % edge of any phase.
+    """
     period = 1.0 / f_lo
     t = rec.scale
     waves = {p: rec.get(p, f"v({p})") for p in PHASES}

@@ -1,15 +1,4 @@
-"""Phase margins from loop gains written by the loop benches.
-
-Each file loop_<figure>__<loading>.dat in the run folder holds the frequency and the complex loop gain
-`loopgain`, signed so that a negative-feedback loop is positive and real at low frequency. For each file
-it prints
-  <figure> = phase margin, deg: 180 + phase(T) where |T| falls through 1, the least over all such
-             crossings, the phase unwrapped from the lowest frequency
-  ugf_mhz  = the highest frequency where |T| crosses 1
-  t10m     = |T| at 10 MHz (the loop gain that sets the path's gain and phase spread)
-A loop gain below 1 at the lowest frequency, one that never falls through 1, or one whose low-frequency
-phase is nearer 180 deg than 0 (positive feedback, or a probe the wrong way round) gives no figure.
-"""
+"""Phase margins from the loop gains that the loop benches write."""
 
 import argparse
 import glob
@@ -30,6 +19,7 @@ def parse(argv):
 
 
 def figure_of(path):
+    """The figure that a file loop_<figure>__<loading>.dat carries."""
     base = os.path.basename(path)
     if not (base.startswith("loop_") and base.endswith(".dat") and "__" in base):
         raise MeasureError(f"{path}: not named loop_<figure>__<loading>.dat")
@@ -37,7 +27,13 @@ def figure_of(path):
 
 
 def margin(freq, loop):
-    """(phase margin in deg, unity-gain frequency in Hz, |T| at 10 MHz or None)."""
+    """(phase margin in deg, unity-gain frequency in Hz, |T| at 10 MHz or None).
+
+    The margin is 180 + phase(T) where |T| falls through 1, the least over all such crossings, with the
+    phase unwrapped from the lowest frequency; the unity-gain frequency is the highest crossing. T is
+    signed so that negative feedback is positive and real at low frequency: a loop gain below 1 there,
+    one that never falls through 1, or a phase nearer 180 deg than 0 gives no figure.
+    """
     if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
         raise MeasureError("frequencies must be positive and rising")
     mag = np.abs(loop)

@@ -1,10 +1,4 @@
-"""Reading what the benches write, and the arithmetic every measurement shares.
-
-A bench writes its vectors with ngspice's `wrdata` after `set wr_singlescale` and `set wr_vecnames`:
-a header line of names, then rows of numbers; the first column is the scale (time or frequency) and a
-complex vector takes two adjacent columns under the same name. Anything else is refused with a
-MeasureError that names the file and the fault, so that a garbled or cut record never yields a figure.
-"""
+"""Reading what the benches write, and the arithmetic every measurement shares."""
 
 import math
 import os
@@ -39,9 +33,10 @@ class Record:
 
 
 def read_wrdata(path, min_rows=2):
-    """Read one wrdata file with a header of vector names. Refuses missing files, an empty or
-    header-only file, non-numeric or non-finite entries, rows of the wrong length and a scale that
-    runs backwards."""
+    """Read one file that ngspice's wrdata wrote after `set wr_singlescale` and `set wr_vecnames`: a
+    header of names, the scale first, a complex vector in two adjacent columns under one name. Refuses
+    a missing file, an empty or header-only file, non-numeric or non-finite entries, rows of the wrong
+    length and a scale that runs backwards."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: missing (the deck did not write it)")
     with open(path, encoding="utf-8", errors="replace") as fh:

@@ -1,20 +1,4 @@
-"""Figures of the whole receiver from the rx deck's record (rx.dat).
-
-The deck writes, over at least the window (rx.sp saves from 100 ns to its end at 300 ns): emf (the
-source EMF, differential), vport (v(rfp) - v(rfn) at the chip pins), iport (current into the RFP pin, which leaves by RFN), outi and outq (differential I and Q
-outputs), outip outin outqp outqn (the single-ended outputs, for their DC), vdd and ivdd, vddio and
-ivddio (each supply's voltage and the current it delivers).
-
-Over the last `window` (two IF periods) it prints:
-  gain_db        20 log10 |I| / (|emf| / 2): available source voltage to differential I output
-  s11_db         20 log10 |b / a| at the RF tone, a and b the incident and reflected waves on 100 ohm
-  sideband_db    |I + jQ at +f_IF| over |I + jQ at -f_IF|: positive when I leads Q
-  gain_imb_db    |20 log10 |I| / |Q||
-  phase_imb_deg  |phase(I) - phase(Q) - 90 deg|
-  power_mw       mean of vdd * ivdd + vddio * ivddio
-It fails (no figure, exit 2) on an unsettled window: the two IF periods differ by more than 0.05 dB or
-0.2 deg on I or Q, or a single-ended output's mean moves by more than 1 mV.
-"""
+"""Figures of the whole receiver from the rx deck's record (rx.dat)."""
 
 import argparse
 import math
@@ -48,7 +32,8 @@ def iq_phasors(grid, outi, outq, f_if):
 
 
 def settled(time, rec, t0, t1, step, f_if):
-    """MeasureError unless the two halves of the window agree (R6 of the design review)."""
+    """MeasureError unless the two IF periods of the window agree within SETTLE_DB and SETTLE_DEG on I
+    and Q, and the mean of every single-ended output within SETTLE_DC."""
     mid = 0.5 * (t0 + t1)
     halves = []
     for a, b in ((t0, mid), (mid, t1)):
@@ -73,7 +58,19 @@ def settled(time, rec, t0, t1, step, f_if):
 
 
 def measure(rec, f_rf, f_lo, settle, window, step):
-    f_if = abs(f_rf - f_lo)
+    """Figures over the last `window` (two IF periods) of the record.
+
+    gain_db is 20 log10 |I| over |emf| / 2, the available source voltage. s11_db comes from the incident
+    and reflected waves on 100 ohm at the RF tone. The wanted sideband of I + jQ lies at f_RF - f_LO, so
+    I leads Q by 90 deg with the tone above the LO and lags it below; sideband_db is the wanted over the
+    image sideband and phase_imb_deg the quadrature error against that sign. power_mw is the mean of
+    vdd * ivdd + vddio * ivddio. An unsettled window gives no figure (settled()).
+    """
+    f_signed = f_rf - f_lo
+    if f_signed == 0:
+        raise MeasureError("the RF tone sits on the LO: a zero IF has no quadrature to measure")
+    f_if = abs(f_signed)
+    quadrature_deg = math.copysign(90.0, f_signed)
     time = rec.scale
     t1 = time[-1]
     if t1 < settle + window - 1e-12 or time[0] > t1 - window + 1e-12:
@@ -96,8 +93,8 @@ def measure(rec, f_rf, f_lo, settle, window, step):
         raise MeasureError("the source EMF carries no RF tone")
     i_ph, q_ph = iq_phasors(grid, win("outi"), win("outq"), f_if)
     z = win("outi") + 1j * win("outq")
-    wanted = abs(phasor(grid, z, f_if))
-    image = abs(phasor(grid, z, -f_if))
+    wanted = abs(phasor(grid, z, f_signed))
+    image = abs(phasor(grid, z, -f_signed))
     v, i = win("vport"), win("iport")
     a = phasor(grid, (v + Z0 * i) / (2 * math.sqrt(Z0)), f_rf)
     b = phasor(grid, (v - Z0 * i) / (2 * math.sqrt(Z0)), f_rf)
@@ -111,7 +108,7 @@ def measure(rec, f_rf, f_lo, settle, window, step):
         "s11_db": db20(abs(b) / abs(a)),
         "sideband_db": db20(wanted / image),
         "gain_imb_db": abs(db20(abs(i_ph) / abs(q_ph))),
-        "phase_imb_deg": abs(wrap_deg(math.degrees(np.angle(i_ph) - np.angle(q_ph)) - 90.0)),
+        "phase_imb_deg": abs(wrap_deg(math.degrees(np.angle(i_ph) - np.angle(q_ph)) - quadrature_deg)),
         "power_mw": power * 1e3,
     }
 

@@ -1,17 +1,4 @@
-"""Start-up time of the bias and the TIAs from a supply ramp (startup.dat, startup_ref.dat).
-
-startup.dat holds time, vdd (the supply at the block pins) and the watched quantities (bias currents,
-VCM, each TIA's output common mode). startup_ref.dat holds the same quantities at the healthy operating
-point, from an operating point with the supply up. Every quantity must have an absolute window
-(--window NAME=LOW:HIGH) that its healthy value lies in, so that a bias that never starts, and so
-settles on a dead value, can't pass.
-
-  t_start_us = max(0, last entry of every quantity into its band minus the time VDD settles within 1 %
-               of its final value), over the whole record; a band is +-5 % about the healthy value.
-
-No figure (exit 2) when a healthy value lies outside its window, when a quantity ends outside its band,
-or when a quantity has no window.
-"""
+"""Start-up time of the bias and the TIAs from a supply ramp (startup.dat, startup_ref.dat)."""
 
 import argparse
 import os
@@ -64,6 +51,12 @@ def last_entry(t, x, low, high):
 
 
 def measure(rec, ref, windows):
+    """t_start_us = max(0, last entry of every quantity into its band minus the time VDD settles within
+    1 % of its final value), over the whole record; a band is +-5 % about the healthy value of
+    startup_ref.dat. Every quantity needs an absolute window that its healthy value lies in, so that a bias
+    that never starts, and so settles on a dead value, gives no figure; so does one that ends outside its
+    band.
+    """
     t = rec.scale
     vdd = rec.get("vdd")
     final = vdd[-1]

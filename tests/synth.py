@@ -25,13 +25,15 @@ def write(path, scale_name, scale, vectors):
 
 
 def rx_record(path, gain_db=20.0, q_gain_db=None, q_lag_deg=90.0, emf_amp=8.944e-3, zin=100.0 + 0j,
-              t_end=300e-9, step=4e-12, p_vdd=0.015, i_ramp_db=0.0, dc_drift=0.0, iport_sign=1.0):
-    """A receiver record: emf at F_RF, I at F_IF with gain `gain_db` from emf/2, Q with `q_gain_db` and
-    lagging I by `q_lag_deg`; the port loaded by `zin`; VDD delivering p_vdd watts. i_ramp_db grows I's
-    amplitude linearly by that many dB over the run; dc_drift moves outip by that many volts."""
+              t_end=300e-9, step=4e-12, p_vdd=0.015, i_ramp_db=0.0, dc_drift=0.0, iport_sign=1.0, f_rf=F_RF):
+    """A receiver record: emf at f_rf, I at the signed IF f_rf - F_LO with gain `gain_db` from emf/2, Q
+    with `q_gain_db` and lagging I by `q_lag_deg` in the sense of that IF (so leading it in time when the
+    tone lies below the LO, as the mixer gives it); the port loaded by `zin`; VDD delivering p_vdd watts.
+    i_ramp_db grows I's amplitude linearly by that many dB over the run; dc_drift moves outip by that
+    many volts."""
     t = np.arange(0.0, t_end + step / 2, step)
     q_gain_db = gain_db if q_gain_db is None else q_gain_db
-    w_rf, w_if = 2 * np.pi * F_RF, 2 * np.pi * F_IF
+    w_rf, w_if = 2 * np.pi * f_rf, 2 * np.pi * (f_rf - F_LO)
     emf = emf_amp * np.cos(w_rf * t)
     avail = emf_amp / 2
     amp_i = avail * 10 ** (gain_db / 20) * 10 ** (i_ramp_db / 20 * t / t_end)

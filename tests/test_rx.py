@@ -9,10 +9,13 @@ from records import MeasureError, read_wrdata
 from rx import measure
 
 
-def figures(tmp_path, **kw):
+F_BELOW = synth.F_LO - synth.F_IF        # the tone 10 MHz below the LO
+
+
+def figures(tmp_path, f_rf=synth.F_RF, **kw):
     path = tmp_path / "rx.dat"
-    synth.rx_record(str(path), **kw)
-    return measure(read_wrdata(str(path)), synth.F_RF, synth.F_LO, 100e-9, 200e-9, 1e-12)
+    synth.rx_record(str(path), f_rf=f_rf, **kw)
+    return measure(read_wrdata(str(path)), f_rf, synth.F_LO, 100e-9, 200e-9, 1e-12)
 
 
 def test_known_gain_from_available_voltage(tmp_path):
@@ -29,15 +32,34 @@ def test_gain_imbalance_both_signs(tmp_path, q_gain, imb):
     assert f["gain_imb_db"] == pytest.approx(imb, abs=0.005)
 
 
+@pytest.mark.parametrize("f_rf", [synth.F_RF, F_BELOW])
 @pytest.mark.parametrize("lag, err", [(91.0, 1.0), (89.0, 1.0), (92.5, 2.5)])
-def test_phase_imbalance_both_signs(tmp_path, lag, err):
-    f = figures(tmp_path, q_lag_deg=lag)
+def test_phase_imbalance_both_signs(tmp_path, f_rf, lag, err):
+    f = figures(tmp_path, f_rf=f_rf, q_lag_deg=lag)
     assert f["phase_imb_deg"] == pytest.approx(err, abs=0.02)
 
 
-def test_sideband_sign_follows_quadrature(tmp_path):
-    lagging = figures(tmp_path, q_lag_deg=89.0)          # I leads Q: wanted at +f_IF
-    leading = figures(tmp_path, q_lag_deg=-89.0)         # Q leads I (a swapped pair): wanted at -f_IF
+def test_tone_below_the_lo_expects_q_leading(tmp_path):
+    # below the LO the mixer gives Q leading I in time: that is quadrature, not 180 deg of error
+    f = figures(tmp_path, f_rf=F_BELOW, q_lag_deg=90.0)
+    assert f["phase_imb_deg"] == pytest.approx(0.0, abs=0.02)
+    assert f["sideband_db"] > 60
+    swapped = figures(tmp_path, f_rf=F_BELOW, q_lag_deg=-90.0)
+    assert swapped["phase_imb_deg"] == pytest.approx(180.0, abs=0.02)
+    assert swapped["sideband_db"] < -60
+
+
+def test_zero_if_fails(tmp_path):
+    path = tmp_path / "rx.dat"
+    synth.rx_record(str(path))
+    with pytest.raises(MeasureError, match="zero IF"):
+        measure(read_wrdata(str(path)), synth.F_LO, synth.F_LO, 100e-9, 200e-9, 1e-12)
+
+
+@pytest.mark.parametrize("f_rf", [synth.F_RF, F_BELOW])
+def test_sideband_sign_follows_quadrature(tmp_path, f_rf):
+    lagging = figures(tmp_path, f_rf=f_rf, q_lag_deg=89.0)     # the IF's own sense: wanted sideband
+    leading = figures(tmp_path, f_rf=f_rf, q_lag_deg=-89.0)    # a swapped pair: the image
     expected = 20 * math.log10(1 / math.tan(math.radians(0.5)))   # |1 + e^(j1deg)| / |1 - e^(j1deg)|
     assert lagging["sideband_db"] == pytest.approx(expected, abs=0.05)
     assert leading["sideband_db"] == pytest.approx(-expected, abs=0.05)

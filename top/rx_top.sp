@@ -1,20 +1,3 @@
-* rx_top: the whole Humiq receiver front end, assembled from the leaf blocks of cells/, with estimated
-* wire loads (the kit's cparasitic) on the clock and LO lines, the baseband nets and the outputs.
-* An include of the benches, not a listed cell: the leaf blocks come from the sign-off's cell list.
-*
-* Ports: rfp rfn          RF input, 100 ohm differential, no DC (sits at VCM through the switches)
-*        clkp clkn        2 GHz differential bench clock
-*        lo_en tst buf_en sel0..sel7   control inputs (VDD logic; the self-test sequencer drives them)
-*        outip outin outqp outqn       differential I and Q baseband outputs
-*        atest            test buffer output (VDDIO domain)
-*        vdd vddio vss    core supply, I/O supply, ground
-*
-* Wire-load estimates (0.1-0.2 fF/um of a 1-2 um Metal2-4 line over substrate, with fringe):
-*   clock inputs   pad to lo_gen, about 300 um              50 fF
-*   LO lines       lo_gen drivers to the switch gates, 150 um  30 fF each
-*   baseband nets  mixer to tia_core, 100 um                20 fF each
-*   TIA outputs    tia_core to the pins and the test mux    50 fF each
-*   test line      mux to buffer input, 100 um              20 fF
 .subckt rx_top rfp rfn clkp clkn lo_en tst buf_en sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
 + outip outin outqp outqn atest vdd vddio vss
 
@@ -26,7 +9,8 @@ XMUX outip outin outqp outqn vcm vref_n vref_p vbias sel0 sel1 sel2 sel3 sel4 se
 + vdd vss tmux
 XBUF tmux_out atest buf_en ib_buf vddio vdd vss testbuf
 
-* estimated wire loads
+* estimated wire loads, 0.1-0.2 fF/um of Metal2-4
+* clock inputs 300 um, LO lines 150 um, baseband nets 100 um, TIA outputs to pins and mux, test line
 XWCKP  clkp  vss cparasitic c=50f
 XWCKN  clkn  vss cparasitic c=50f
 XWLO0  lo0   vss cparasitic c=30f

@@ -1,0 +1,130 @@
+Design review
+=============
+
+Each case that a review of the architecture found, with its severity, the fix or the reason for none, and
+the test or run that covers it. R1 to R9 come from the review of the first plan, C1 to C3 from a second
+reading of the plan and the specification, and D1 to D9 from the review of the plan's changes after the
+first landing (noise, budgets, CI time, the model bench and the drawn core). Figures stand in the README,
+each with the run that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 32 30
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - R1
+     - the switch map put the wanted tone at -10 MHz
+     - serious
+     - Q polarity swapped in the switch map, so I leads Q and I + jQ carries +10 MHz
+     - tests/test_rx.py::test_sideband_sign_follows_quadrature (tone above and below the LO); rows
+       rx_sideband_tt and rx_sideband
+   * - R2
+     - S11 and gain formulas took the OTA gain as real, which put S11 at about -5 dB at fast
+     - serious
+     - R_B between the switch node and the OTA input gives Zin its real part; C_BB split in two
+     - rows s11 and conv_gain at every corner
+   * - R3
+     - path gain and phase followed the OTA's GBW mismatch
+     - serious
+     - loop gain at 10 MHz >= 6 in receive loading; both tails from one common-centroid bank
+     - rows path_gain_sigma, path_phase_sigma and the two imbalance goals; loop_gain_10m printed by
+       tia_loop
+   * - R4
+     - switch Ron, gate load and power could not all hold at cold
+     - serious
+     - VCM about 0.3 V; Ron <= 25 ohm at cold; LO power written as a tally in lo_gen
+     - row power; s11 and conv_gain at cold; the tally in cells/lo_gen.sp
+   * - R5
+     - TIA stability shown only in receive loading
+     - serious
+     - both margins judged in receive, LO-off and tst loading
+     - rows tia_pm_dm and tia_pm_cm, three loadings, every corner
+   * - R6
+     - the rx window could fall inside start-up, and rx cost too much
+     - serious
+     - rx starts from the operating point; the measurement refuses an unsettled window
+     - tests/test_rx.py::test_unsettled_amplitude_fails and ::test_dc_drift_fails; rx CPU time in
+       doc/rx_runtime.md
+   * - R7
+     - the start-up figure went negative on the 100 us ramp
+     - serious
+     - t_start = max(0, last entry into the band minus VDD settled within 1 %)
+     - tests/test_startup.py; row bias_startup at both ramps
+   * - R8
+     - the first self-test reading came while the buffer was waking
+     - serious
+     - one full settling count before the first step; the disabled buffer parks its nodes
+     - project row buf_wake at slow and cold; the sequencer's wait is not built (signoff/pending,
+       seq_tb)
+   * - R9
+     - the buffer error budget summed to exactly 5 mV
+     - serious
+     - 3.5 mV budget with margin for the systematic offset and the gain at the ends
+     - row buffer_error at every corner and input; aol_low_db and aol_high_db printed by buf_loop
+   * - C1
+     - a TIA has a second stable state with its outputs at VDD, which no bench could find
+     - serious
+     - a common-mode detector drives two PMOS injectors into the first-stage outputs
+     - project row tia_recover at every corner; startup judges cm_i and cm_q
+   * - C2
+     - CLKP/CLKN skew became I/Q phase error directly (0.36 deg a ps)
+     - serious
+     - the two clock chains are cross-coupled at half strength at both stages
+     - project row lo_skew_sensitivity at every corner
+   * - C3
+     - a bias that never starts could score 0 us, its bands centred on its own dead values
+     - serious
+     - bands centred on the healthy value, held to an absolute window
+     - tests/test_startup.py::test_dead_bias_fails and ::test_dead_operating_point_fails_on_its_window
+   * - D1
+     - an OTA with a mostly real gain could hold neither the loop gain nor the matching
+     - serious
+     - the OTA stays integrating with loop gain >= 6 at 10 MHz; R_B falls only as far as S11 at fast
+       allows; the pair's gm rises instead
+     - noise at every corner; s11 at fast; loop_gain_10m of tia_loop; path_mc sigma rows
+   * - D2
+     - with tst closed and a low-gain OTA the offset reads low
+     - serious
+     - removed with D1: the OTA keeps a DC gain above 60 dB
+     - tia_offset and core_offset divide by the noise gain found in the same run; tia_pm_dm in tst
+       loading
+   * - D3
+     - CI no longer fitted its CPU budget
+     - serious
+     - at most eight whole-receiver transients, each <= 10 CPU-minutes at its slowest corner; no fault
+       reruns a whole-receiver bench
+     - the CPU-minutes that .ci/run prints; rx timed at tt before and after in doc/rx_runtime.md
+   * - D4
+     - LO widths at VDD/2 overstate the model's gain at slow
+     - minor
+     - the model takes widths through 0.7 V; lo_mc keeps VDD/2 for the I/Q ratio
+     - row model_gain_agreement at slow; the model is not built (signoff/pending)
+   * - D5
+     - a slip patched into cells/tia.sp no longer reaches the rows once the core is drawn
+     - minor
+     - circuit faults go into blocks that stay schematic
+     - the [[fault]] entry on testbuf, caught by buf_pm
+   * - D6
+     - a wrong parking rail breaks the off current or the mux
+     - minor
+     - ib_buf cut from the buffer's mirror by a series switch; the buffer input is never driven by it
+     - iddio_off_ua printed by buf_wake; rx power at tt
+   * - D7
+     - two power totals disagreed
+     - minor
+     - 17.8 mW in both places
+     - row power at tt
+   * - D8
+     - an unmet stretch row left in pending holds every release
+     - minor
+     - after three recorded attempts the row is marked out of reach in the locked limits and stays printed
+     - signoff/pending at a release
+   * - D9
+     - the plan said that the noise bench holds one switch on
+     - minor
+     - the wording names the two lo0 switches, as the bench has them
+     - benches/noise.sp
