@@ -53,7 +53,9 @@ Rat  atest 0 10k
 .ic v(xdut.xlo.ma)=0
 
 .save v(sp) v(sn) v(rfp) v(rfn) i(vsense) v(outip) v(outin) v(outqp) v(outqn) v(vdd) v(vddio) i(vvdd) i(vvddio)
-.tran 1p 300n 100n 2p
+* 60 ns of settling, then two IF periods; trapezoidal steps hold S11 at reltol 1e-3 (doc/rx_runtime.md)
+.options reltol=1e-3 method=trap
+.tran 1p 260n 60n 5p
 
 .control
 set wr_singlescale

@@ -2,31 +2,30 @@ Humiq tia_loop: TIA loop gain, differential and common mode, in three loadings
 
 vdd vdd 0 {vdd}
 
-* One copy of the path for each loading, mode and injection, with a Tian probe between the OTA
-* output and the feedback network (M. Tian et al., "Striving for small-signal stability", 2001).
-
+* One copy of the path for each loading, mode and injection. The I TIA's outputs are opened inside the
+* core (benches/opened.py), its OTA side on ports outip_ota and outin_ota, and a Tian probe joins them
+* again (M. Tian et al., "Striving for small-signal stability", 2001).
 .subckt tpath lo0 tst vdd vm=0 im=0 ph=0
 Xb vdd 0 ib vcm ib_buf vref_n vref_p bias
 Rbf ib_buf vdd 100k
-Xbank ib vbias vdd 0 tia_bank
 Xm rfp rfn lo0 lg lg lg bbip bbin bbqp bbqn 0 mixer
 Rlg lg 0 1k
 Rsp rfp rc 50
 Rsn rfn rc 50
 Rsc rc 0 1g
-Xfi bbip bbin inp inn outp outn ocm tst vdd 0 tia_fb
-Xoi inp inn op on ocm vbias vcm vdd 0 tia_ota
+Xc bbip bbin bbqp bbqn outp outn oqp oqn ib vbias vcm tst vdd 0 op on tia_core_open
 Vip outp op dc 0 ac {vm} 0
 Iip 0 outp dc 0 ac {im} 0
 Vin outn on dc 0 ac {vm} {ph}
 Iin 0 outn dc 0 ac {im} {ph}
+* next stage and the mux's off input
 XCLP outp 0 cparasitic c=0.53p
 XCLN outn 0 cparasitic c=0.53p
-XQ bbqp bbqn oqp oqn vbias vcm tst vdd 0 tia
 XCLQP oqp 0 cparasitic c=0.53p
 XCLQN oqn 0 cparasitic c=0.53p
 .ends tpath
 
+* receive: lo0 on to the source; LO off; tst on
 Rlo_on l0on vdd 1k
 Rlo_of l0of 0 1k
 Rts_of t_of 0 1k
@@ -44,7 +43,7 @@ Xtst_dm_i l0of t_on vdd tpath vm=0 im=1 ph=180
 Xtst_cm_v l0of t_on vdd tpath vm=1 im=0 ph=0
 Xtst_cm_i l0of t_on vdd tpath vm=0 im=1 ph=0
 
-* the whole cell, closed, to show that the split copies bias as it does
+* the whole cell, closed, to show that the opened copies bias as it does
 Xrb vdd 0 rib rvcm rib_buf rvn rvp bias
 Rrbf rib_buf vdd 100k
 Xrm rrfp rrfn l0of rlg rlg rlg rbip rbin rbqp rbqn 0 mixer

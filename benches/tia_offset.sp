@@ -17,20 +17,18 @@ XL2 oin 0 cparasitic c=0.53p
 XL3 oqp 0 cparasitic c=0.53p
 XL4 oqn 0 cparasitic c=0.53p
 
-* Split copy for the noise gain: two operating points, 0 and 1 mV in series with its OTA's + input.
+* Copy for the noise gain, its I TIA's + input opened inside the core (benches/opened.py): two
+* operating points, 0 and 1 mV in series with the gates.
 Xb2 vdd 0 ib2 vcm2 ibfb2 vref_n2 vref_p2 bias
 Rbf2 ibfb2 vdd 100k
-Xbank2 ib2 vbias2 vdd 0 tia_bank
 Xm2 rfp2 rfn2 lo lo lo lo bb2p bb2n bb2qp bb2qn 0 mixer
 Rsp2 rfp2 rc2 50
 Rsn2 rfn2 rc2 50
 Rsc2 rc2 0 1g
-Xf2 bb2p bb2n in2p in2n o2p o2n ocm2 tst vdd 0 tia_fb
+Xc2 bb2p bb2n bb2qp bb2qn o2p o2n o2qp o2qn ib2 vbias2 vcm2 tst vdd 0 in2p g2p tia_core_open
 Vgp g2p in2p dc 0
-Xo2 g2p in2n o2p o2n ocm2 vbias2 vcm2 vdd 0 tia_ota
 XL5 o2p 0 cparasitic c=0.53p
 XL6 o2n 0 cparasitic c=0.53p
-XQ2 bb2qp bb2qn o2qp o2qn vbias2 vcm2 tst vdd 0 tia
 XL7 o2qp 0 cparasitic c=0.53p
 XL8 o2qn 0 cparasitic c=0.53p
 

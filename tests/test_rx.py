@@ -98,7 +98,7 @@ def test_dc_drift_fails(tmp_path):
 
 def test_truncated_record_fails(tmp_path):
     with pytest.raises(MeasureError, match="truncated"):
-        figures(tmp_path, t_end=250e-9)        # the deck stopped before 300 ns: the window is not whole
+        figures(tmp_path, t_end=250e-9)        # stopped before settling and window: the window is not whole
 
 
 def test_cli_prints_every_figure(tmp_path, measure_cli):
