@@ -90,3 +90,26 @@ bench and corner named.
   nodes, which converged at once. Fix: minimum hv park switches driven by the level-shifted enable hold each
   node at its nearer rail (the tail at vss, so the input pair stays off); every DC method now converges at
   cold, tt and fast, and VDDIO draws 3 nA off at ff, 85 C, 3.6 V.
+- **rx cost 18.3 CPU-minutes at tt** (2 ps steps, reltol 1e-4, 100 ns of settling), so four corners and
+  the model's comparison would not fit CI. Cause: the step limit and tolerance, not the circuit. Fix:
+  60 ns of settling, 5 ps steps, reltol 1e-3 with trapezoidal integration: 7.6 CPU-minutes at tt and 7.7
+  at fast with the same figures (doc/rx_runtime.md).
+- **S11 moved 0.077 dB with gear at reltol 1e-3** (rx, tt, schematic). Cause: the reflected wave is the
+  difference of two nearly equal waves, and gear's integration error at 5 ps steps reached it. Fix:
+  trapezoidal integration at the same step, 0.018 dB from the 2 ps run.
+- **rx took 21.5 CPU-minutes at fast on Magic's netlist of tia_core, tia_loop 7 minutes a corner.**
+  Cause: every gate finger extracted as its own transistor, and about 500 small capacitors on metal
+  pieces that touch no device, which left the operating point to gmin stepping. Fix: layout/reduce.py
+  merges the fingers into the schematic's units and leaves out capacitors under 1 fF and floating metal:
+  7.5 CPU-minutes with the same figures, tia_loop in 16 CPU-seconds.
+
+## Planted faults
+
+- **The testbuf nulling resistors left out were not caught** (buf_loop, every corner, schematic): buf_pm
+  read 46.1 deg at fast and 47 to 50 deg elsewhere, above 45. The nulling zero buys about 20 deg, but the
+  margin without it still passes, so that slip is no test of the row. The planted fault is the Miller
+  capacitors drawn ten times too small, which leaves 2 to 8 deg.
+- **The bias start-up device tied off was not caught** (startup, every corner, schematic, with the TIA
+  before its noise change): bias_startup read 0.56 us at cold on the 0.1 us ramp, against 0.20 us with
+  it. The beta multiplier leaves its zero state in the simulation without help, so the startup bench does
+  not show that the start-up device is needed (signoff/pending, startup_zero_state).
