@@ -1,6 +1,3 @@
-# Humiq: make sim runs the receiver at typical; make test runs the measurement tests and every sign-off
-# configuration, then prints what stays open. Only a last line of SIGNOFF PASS is signed off.
-
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
