@@ -47,5 +47,28 @@ echo "gain_static_db = $&gdb"
 echo "rf_noise_pct = $&rfshare"
 echo "nf_static_db = $&nfs"
 echo "nf_db = $&nf"
+* output noise split of the I TIA, % of the total: pair, first-stage loads, R_B, source, rest
+let npair = 0
+foreach u a b c d e f g h i j
+  let npair = npair + onoise_n.xc.xi.xo.xm1{$u}.nsg13_lv_pmos^2 + onoise_n.xc.xi.xo.xm2{$u}.nsg13_lv_pmos^2
+end
+let nload = 0
+foreach u a b c d e
+  let nload = nload + onoise_n.xc.xi.xo.xm3{$u}.nsg13_lv_nmos^2 + onoise_n.xc.xi.xo.xm4{$u}.nsg13_lv_nmos^2
+end
+foreach u a b c d e f
+  let nload = nload + onoise_n.xc.xi.xo.xm3s{$u}.nsg13_lv_nmos^2 + onoise_n.xc.xi.xo.xm4s{$u}.nsg13_lv_nmos^2
+end
+let nrb = onoise_n.xc.xi.xf.xrbp.nr1^2 + onoise_n.xc.xi.xf.xrbn.nr1^2
+let pairshare = 100*npair/ntot
+let loadshare = 100*nload/ntot
+let rbshare = 100*nrb/ntot
+let srcshare = 100*nsrc/ntot
+let restshare = 100 - pairshare - loadshare - rbshare - srcshare - rfshare
+echo "pair_noise_pct = $&pairshare"
+echo "load_noise_pct = $&loadshare"
+echo "rb_noise_pct = $&rbshare"
+echo "src_noise_pct = $&srcshare"
+echo "rest_noise_pct = $&restshare"
 .endc
 .end

@@ -80,6 +80,36 @@ bench and corner named.
   biases the same (op_match_mv).
 - **The startup post gave no figure.** Cause: measure/startup.py refuses a quantity without an absolute
   window. Fix: the windows stand in the post lines of startup and tia_recover in signoff/humiq.toml.
+- **Noise, attempt 1: loop gain at 10 MHz 4.5 at slow** (tia_loop; noise at tt 8.38 dB). Sizes: pair 8 x
+  200u/0.2u a side (0.73 mA, gm 16 mS), tail 10 units, loads 4 x 13u/2u fixed and 4 x 3.2u/1u steered,
+  R_B 10u x 2.3u, Cc 1.3 pF. Cause: Cc had been scaled with the pair's gm to hold the GBW, but the lower
+  R_B lowers the receive feedback factor. Fix: Cc 0.9 pF, loop gain 6.3 (slow) to 9.3 (fast), margins 66
+  deg or more; noise 8.33 dB at tt. The first cut also sat 59 mV above VCM: the fixed loads' diode sets
+  the share that the CMFB must steer, and its width now centres the output CM.
+- **Noise, attempt 2: 8.07 dB at tt but 9.55 dB at slow** (noise; 8.24 cold, 6.90 fast). Sizes: pair 10
+  units a side, R_B 10u x 2.1u (61.5 ohm), otherwise attempt 1. Cause: at slow the pair's gm falls with
+  the bias current and the temperature, and at 358 K every internal source counts 1.23 times against the
+  290 K reference. For 8 dB at slow the internal shares must sum to 3.3 source shares; R_B, the switches
+  and R_F alone make 2.0 of them. Fix: none inside the plan; attempt 3 spends the rest of the power on the
+  pair.
+- **Noise, attempt 3: 7.66 dB at tt, 9.03 dB at slow** (noise; 7.77 cold, 6.54 fast; kept). Sizes:
+  second stage 0.51 mA (120u/0.3u over 90u/0.25u), tail 13 units (1.92 mA), 5 fixed and 6 steered
+  loads, Cc 1.0 pF. Output noise at tt: pair 35 %, loads 7 %, R_B 27 %, source 22 %, R_F 5 %, the
+  rest 5 %. The steps on the way, each with its cause and fix:
+  - 6 fixed loads and a 25 % steered share put the output CM 102 mV above VCM at cold (noise): the
+    fixed-load ratio drifts with temperature. 5 fixed loads, 6 steered units and 1 kohm of CMFB
+    degeneration: 37 mV below to 33 mV above.
+  - That CMFB gain left a CM margin of 49 deg at cold (tia_loop): the vcmfb node's pole on 3.2u/1u
+    units. Steered units and their diode at 1.6u/0.5u: 67 deg.
+  - The operating point at slow held both outputs at 1.08 V (noise): the 6u/0.13u injectors gave 580 uA
+    against 580 uA of fixed loads. 12u injectors; tia_recover 0.13 to 0.18 us.
+  - With 16u injectors the startup run at fast, 100 us ramp, stopped with "timestep too small" at VDD
+    0.77 V, where the recovery loop is active. 12u, 8u and 10u all ran through; 12u kept.
+- **The OTA's DC gain is 50 to 53 dB, not above 60 dB** (gm/gds products at the operating point of the
+  noise deck: 49.7 dB slow, 51.1 tt, 53.0 cold, 51.5 fast; the first landing had 49.6 dB at tt). Cause:
+  the short wide pair that sets the noise has a low output resistance, and R_F loads the second stage.
+  A 240u/0.6u second stage gave only 51.6 dB at tt, dropped x1 to 0.31 V and cost 5 deg of DM margin.
+  Fix: none inside the plan; 60 dB needs cascoded first-stage devices, a change of topology.
 
 ## The whole receiver
 
