@@ -5,7 +5,7 @@
 * input pair
 * Ten 200u/0.2u units a side in weak inversion, bodies on the tail: 96 uA a unit, gm 20.9 mS a
 * side at tt, so the pair makes 35 % of the output noise (noise, tt) against 69 % at 2.5 mS.
-* L = 0.2u: at L = 0.15u the share did not fall, and wider units add gate-induced noise.
+* L = 0.2u: at L = 0.15u the pair's share did not fall.
 XM1a x1 inp ts ts sg13_lv_pmos w=200u l=0.2u ng=40
 XM1b x1 inp ts ts sg13_lv_pmos w=200u l=0.2u ng=40
 XM1c x1 inp ts ts sg13_lv_pmos w=200u l=0.2u ng=40
@@ -28,7 +28,7 @@ XM2i x2 inn ts ts sg13_lv_pmos w=200u l=0.2u ng=40
 XM2j x2 inn ts ts sg13_lv_pmos w=200u l=0.2u ng=40
 
 * tail
-* 13 units of 80u/1u, 4:1 each from the bank diode: 1.92 mA at tt, 1.44 mA at cold.
+* 13 units of 80u/1u, 4:1 each from the bank diode: 1.92 mA at tt, 1.11 mA at cold.
 XMTa ts ibias vdd vdd sg13_lv_pmos w=80u l=1u ng=8
 XMTb ts ibias vdd vdd sg13_lv_pmos w=80u l=1u ng=8
 XMTc ts ibias vdd vdd sg13_lv_pmos w=80u l=1u ng=8
@@ -44,8 +44,8 @@ XMTl ts ibias vdd vdd sg13_lv_pmos w=80u l=1u ng=8
 XMTm ts ibias vdd vdd sg13_lv_pmos w=80u l=1u ng=8
 
 * first-stage loads
-* Fixed 5 x 13u/2u (0.62 mA a side) and CMFB-steered 6 x 1.6u/0.5u (0.35 mA) at Vov about
-* 0.3 V: load gm 5.5 mS against the pair's 20.9 mS, 7 % of the output noise (noise, tt). The
+* Fixed 5 x 13u/2u (0.62 mA a side) and CMFB-steered 6 x 1.6u/0.5u (0.35 mA), Vdsat 0.2 to
+* 0.33 V: load gm 5.5 mS against the pair's 20.9 mS, 7 % of the output noise (noise, tt). The
 * steered units are short so that the vcmfb node's pole stays far above the CM crossover.
 XM3a x1 vnb vss vss sg13_lv_nmos w=13u l=2u ng=2
 XM3b x1 vnb vss vss sg13_lv_nmos w=13u l=2u ng=2
@@ -77,8 +77,9 @@ XMNBp vnb ibias vdd vdd sg13_lv_pmos w=10u l=1u ng=1
 XMNB vnb vnb vss vss sg13_lv_nmos w=2.16u l=2u ng=1
 
 * second stage
-* 0.51 mA, gm 7.9 mS at tt. 120u/0.3u sets x1 at 0.38 V: the pair keeps 0.29 V of Vsd, the
-* loads stay saturated. The PMOS loads use L = 0.25u to keep the bank line's gate area small.
+* 0.51 mA, gm 7.9 mS at tt. 120u/0.3u sets x1 at 0.36 to 0.42 V over the corners: the pair
+* keeps 0.28 V of Vsd and the loads stay saturated. The PMOS loads use L = 0.25u to keep the
+* bank line's gate area small.
 XM5 op x1 vss vss sg13_lv_nmos w=120u l=0.3u ng=20
 XM6 on x2 vss vss sg13_lv_nmos w=120u l=0.3u ng=20
 XML5 op ibias vdd vdd sg13_lv_pmos w=90u l=0.25u ng=18
@@ -93,8 +94,9 @@ XCC2 x2 z2 cap_cmim w=25.8u l=25.8u
 XRZ2 z2 on vss rppd w=2u l=4u
 
 * cmfb amplifier
-* PMOS pair 20u/0.5u in own wells, 62 uA tails with 1 kohm between them; M7 feeds the vcmfb
-* diode, 6:1 to each side's steered loads; M8 feeds a matching dummy. CM margin 67 deg or more.
+* PMOS pair 20u/0.5u in own wells, 58 uA tails at tt with 1 kohm between them; M7 feeds the
+* vcmfb diode, 6:1 to each side's steered loads; M8 feeds a matching dummy. CM margin 67 deg or
+* more in the three loadings (tia_loop).
 XM7 vcmfb ocm s7 s7 sg13_lv_pmos w=20u l=0.5u ng=4
 XM8 d8 vcm s8 s8 sg13_lv_pmos w=20u l=0.5u ng=4
 XM9a s7 ibias vdd vdd sg13_lv_pmos w=32u l=1u ng=4
@@ -105,9 +107,10 @@ XM11 d8 d8 vss vss sg13_lv_nmos w=1.6u l=0.5u ng=1
 
 * common-mode recovery
 * With both outputs near VDD, R_F lifts the OTA inputs and the pair turns off: a second stable
-* state. The detector on ocm then pulls rdet down against a pull-up of about 1 uA, and the
-* injectors raise x1 and x2 until M5/M6 pull the outputs back. Each injector must outrun the
-* fixed loads: at 6u the noise bench's operating point at slow stayed in that state.
+* state. The detector on ocm then pulls rdet down against the weak pull-up, and the injectors
+* raise x1 and x2 until M5/M6 pull the outputs back (tia_recover 0.13 to 0.18 us). Each
+* injector must outrun the fixed loads: 6u injectors against six fixed loads left the noise
+* bench's operating point at slow in that state. At ocm = VCM rdet sits within 0.02 V of VDD.
 XMDT rdet ocm vss vss sg13_lv_nmos w=0.5u l=4u ng=1
 XMPU rdet ibias vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1
 XMJ1 x1 rdet vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2
