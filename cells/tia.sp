@@ -1,5 +1,5 @@
 * tia: fully differential transimpedance amplifier for one baseband path of the mixer
-* Figures in the comments are from the schematic, by signoff sim of the bench and corner named.
+* Figures in the comments come from schematic simulations at tt unless a corner is named.
 
 .subckt tia_ota inp inn op on ocm ibias vcm vdd vss
 * input pair
@@ -136,7 +136,7 @@ XCFP inp outn cap_cmim w=40.8u l=40.8u
 XCFN inn outp cap_cmim w=40.8u l=40.8u
 
 * output cm sense
-* 2 x 40 kohm with 0.29 pF across each, so the CMFB gate costs the CM loop little phase.
+* 2 x 40 kohm with 0.3 pF across each, so the CMFB gate costs the CM loop little phase.
 XRS1 outp ocm vss rppd w=1u l=154u
 XRS2 outn ocm vss rppd w=1u l=154u
 XCS1 outp ocm cap_cmim w=14u l=14u

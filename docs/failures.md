@@ -95,7 +95,9 @@ bench and corner named.
 - **Noise, attempt 3: 7.66 dB at tt, 9.03 dB at slow** (noise; 7.77 cold, 6.54 fast; kept). Sizes:
   second stage 0.51 mA (120u/0.3u over 90u/0.25u), tail 13 units (1.92 mA), 5 fixed and 6 steered
   loads, Cc 1.0 pF. Output noise at tt: pair 35 %, loads 7 %, R_B 27 %, source 22 %, R_F 5 %, the
-  rest 5 %. The steps on the way, each with its cause and fix:
+  rest 5 %. The whole receiver (rx): gain 22.27 dB and S11 -13.23 dB at fast, 22.37 dB, -18.92 dB and
+  17.22 mW at tt, 21.67 dB and -16.30 dB at slow; not run at cold. The steps on the way, each with its
+  cause and fix:
   - 6 fixed loads and a 25 % steered share put the output CM 102 mV above VCM at cold (noise): the
     fixed-load ratio drifts with temperature. 5 fixed loads, 6 steered units and 1 kohm of CMFB
     degeneration: 37 mV below to 33 mV above.
