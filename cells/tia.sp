@@ -1,4 +1,3 @@
-* tia: fully differential transimpedance amplifier for one baseband path of the mixer
 * Figures in the comments come from schematic simulations at tt unless a corner is named.
 
 .subckt tia_ota inp inn op on ocm ibias vcm vdd vss

@@ -1,4 +1,3 @@
-* tia_core: the I and Q TIAs and the one PMOS mirror bank that biases both, drawn as one core
 .include cells/tia.sp
 
 .subckt tia_bank ib vbias vdd vss
