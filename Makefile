@@ -5,7 +5,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test unit signoff pending cases crossings clean
+.PHONY: all sim test unit signoff pending cases crossings clean layout layout-plot
 
 all: test
 
@@ -17,7 +17,7 @@ unit:
 
 # Each configuration runs whole; a SIGNOFF FAIL or ERROR exits non-zero and fails the target after the
 # others have run, so one failure does not hide another.
-signoff:
+signoff: layout
 	@status=0; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  $(SIGNOFF) run $$c || status=1; \
@@ -29,6 +29,18 @@ pending:
 
 test: unit
 	@$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+# tia_core's layout, drawn by KLayout with the kit's PCells; no GDS is committed.
+KLAYOUT ?= klayout
+KLAYOUT_RUN = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz
+
+layout: build/gds/tia_core.gds
+
+build/gds/tia_core.gds: layout/tia_core.py
+	$(KLAYOUT_RUN) -r layout/tia_core.py
+
+layout-plot: build/gds/tia_core.gds
+	$(KLAYOUT_RUN) -r layout/plot.py
 
 # The bad-record cases of tests/cases are generated; this writes them again.
 cases:

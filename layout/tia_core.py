@@ -1,0 +1,387 @@
+import os
+
+import pya
+
+# sizes of cells/tia.sp and cells/tia_core.sp: one unit's w and l (um) and fingers
+MOS = {
+    "M1": (50, 0.4, 10),
+    "MT": (80, 1, 8),
+    "MB0": (10, 1, 1),
+    "M3a": (16, 4, 4),
+    "M3b": (3.2, 1, 1),
+    "MNBp": (11, 1, 2),
+    "MNB": (2, 4, 1),
+    "M5": (60, 0.2, 12),
+    "ML5": (260, 0.25, 52),
+    "M7": (20, 0.5, 4),
+    "M9": (64, 1, 8),
+    "M10": (3.2, 1, 1),
+    "MDT": (0.5, 4, 1),
+    "MPU": (1, 1, 1),
+    "MJ": (2, 0.13, 1),
+    "TG": (20, 0.13, 4),
+    "IN": (1, 0.13, 1),
+    "IP": (2, 0.13, 1),
+}
+# w and l (um), pieces in parallel, segments in series
+RES = {
+    "RB": (10, 3.6, 1, 1),
+    "RF": (3.3, 19, 2, 1),
+    "RZ": (1, 9, 1, 1),
+    "RDG": (1, 7.6, 1, 1),
+    "RS": (1, 154, 1, 8),
+    "RIB": (1, 7.6, 1, 1),
+}
+# square side (um), and pieces in parallel: one MIM may hold at most 5625 um2 (MIM.g)
+CAP = {"CB": (81.6, 2), "CF": (40.8, 1), "CS": (14, 1), "CC": (12.7, 1), "CVB": (18.3, 1)}
+
+# common-centroid orders: A, B the two sides of the input pair; I, Q the tails, D the bank diode
+PAIR = "ABBAABBA"
+BANK = "IQQIDDDDIQQI"
+# interdigitated R_F pieces: P from inp to outn, N from inn to outp
+RF = "PNNP"
+
+
+def pair():
+    side = {"A": ("x1", "inp"), "B": ("x2", "inn")}
+    dummy = ("p", "M1", "ts", "ts", "ts")
+    return [dummy, *(("p", "M1", side[u][0], side[u][1], "ts") for u in PAIR), dummy]
+
+
+def feedback():
+    piece = {"P": ("inp", "outn"), "N": ("inn", "outp")}
+    return [("r", "RF", *piece[u]) for u in RF]
+
+
+# one TIA, rows from the bank outwards; a row is groups under one tie strip (the well's net, vss, or None)
+# mos: kind, size, drain, gate, source; r: bottom, top; c: top plate, bottom plate
+ROWS = [
+    [("vdd", [("p", "ML5", "outp", "ibias", "vdd"), ("p", "ML5", "outn", "ibias", "vdd"),
+              ("p", "M9", "s7", "ibias", "vdd"), ("p", "M9", "s8", "ibias", "vdd"),
+              ("p", "MNBp", "vnb", "ibias", "vdd"), ("p", "MPU", "rdet", "ibias", "vdd"),
+              ("p", "MJ", "x1", "rdet", "vdd"), ("p", "MJ", "x2", "rdet", "vdd"),
+              ("p", "IP", "tstb", "tst", "vdd"), ("p", "TG", "bbp", "tstb", "bbn")])],
+    [("ts", pair()),
+     ("s7", [("p", "M7", "vcmfb", "ocm", "s7")]),
+     ("s8", [("p", "M7", "d8", "vcm", "s8")])],
+    [("vss", [("n", "M3a", "x1", "vnb", "vss"), ("n", "M3a", "x2", "vnb", "vss"),
+             ("n", "M3b", "x1", "vcmfb", "vss"), ("n", "M3b", "x2", "vcmfb", "vss"),
+             ("n", "MNB", "vnb", "vnb", "vss"),
+             ("n", "M5", "outp", "x1", "vss"), ("n", "M5", "outn", "x2", "vss"),
+             ("n", "M10", "vcmfb", "vcmfb", "vss"), ("n", "M10", "d8", "d8", "vss"),
+             ("n", "MDT", "rdet", "ocm", "vss"), ("n", "TG", "bbp", "tst", "bbn"),
+             ("n", "IN", "tstb", "tst", "vss")])],
+    [(None, [("r", "RB", "bbp", "inp"), ("r", "RB", "bbn", "inn"), *feedback(),
+             ("r", "RZ", "z1", "outp"), ("r", "RZ", "z2", "outn"), ("r", "RDG", "s7", "s8"),
+             ("r", "RS", "outp", "ocm"), ("r", "RS", "outn", "ocm"),
+             ("c", "CS", "outp", "ocm"), ("c", "CS", "outn", "ocm"),
+             ("c", "CC", "x1", "z1"), ("c", "CC", "x2", "z2")])],
+    [(None, [("c", "CB", "inp", "vss"), ("c", "CB", "inn", "vss"), ("c", "CB", "inn", "vss"), ("c", "CB", "inp", "vss"),
+             ("c", "CF", "inp", "outn"), ("c", "CF", "inn", "outp")])],
+]
+HALF_PORTS = ["bbp", "bbn", "outp", "outn"]
+SHARED = ["vdd", "vss", "ibias", "vcm", "tst"]
+PORTS = {"I": {"bbp": "bbip", "bbn": "bbin", "outp": "outip", "outn": "outin"},
+         "Q": {"bbp": "bbqp", "bbn": "bbqn", "outp": "outqp", "outn": "outqn"},
+         "": {"vdd": "vdd", "vss": "vss", "ibias": "vbias", "vcm": "vcm", "tst": "tst"}}
+
+LAYER = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
+         "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
+         "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
+         "topvia1": (125, 0), "top1": (126, 0)}
+PITCH = 1.0       # channel tracks
+TRACK = 0.5
+GAP = 1.0         # devices in a group
+WELL_GAP = 3.0    # groups in their own wells
+
+ly = pya.Layout()
+ly.dbu = 0.001
+ly.technology_name = "sg13g2"
+lib = "SG13_dev"
+
+
+def snap(v):
+    return round(v / 0.005) * 0.005
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    cell.shapes(ly.layer(*LAYER[layer])).insert(
+        pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
+
+
+def via(cell, name, x, y, size=0.19, pad=0.05):
+    lower, upper = {"via1": ("m1", "m2"), "via2": ("m2", "m3"), "via3": ("m3", "m4"),
+                    "via4": ("m4", "m5")}[name]
+    h = size / 2
+    box(cell, name, x - h, y - h, x + h, y + h)
+    for metal in (lower, upper):
+        box(cell, metal, x - h - pad, y - h - pad, x + h + pad, y + h + pad)
+
+
+pcells = {}
+
+
+def pcell(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in pcells:
+        pcells[key] = ly.create_cell(name, lib, {k: str(v) for k, v in params.items()})
+    return pcells[key]
+
+
+def shapes(cell, layer):
+    return [it.shape().dbbox().transformed(it.dtrans()) for it in cell.begin_shapes_rec(ly.layer(*LAYER[layer])).each()
+            if not it.shape().is_text()]
+
+
+def place(cell, sub, x, y):
+    cell.insert(pya.DCellInstArray(sub.cell_index(), pya.DTrans(snap(x), snap(y))))
+
+
+# devices: each draws itself from (x, y) and gives its pins, right and top edges, and the box that a
+# well must cover; a pin is (x, y, net, metal of its stub), and stubs run to the net's channel track
+
+def mos(cell, kind, size, d, g, s, x, y):
+    w, l, ng = MOS[size]
+    dev = pcell("pmos" if kind == "p" else "nmos", w=f"{w}u", l=f"{l}u", ng=ng)
+    finger = w / ng
+    bb = dev.dbbox()
+    x -= bb.left
+    place(cell, dev, x, y)
+    strips = sorted({round(b.center().x, 3) for b in shapes(dev, "m1") if abs(b.height() - finger) < 1e-3})
+    gates = sorted({(round(b.left, 3), round(b.right, 3)) for b in shapes(dev, "poly")})
+    pins = [(x + sx, y + finger / 2, (s, d)[i % 2], "m2") for i, sx in enumerate(strips)]
+    for sx, _, _, _ in pins:
+        box(cell, "m1", sx - 0.105, y + finger / 2 - 0.145, sx + 0.105, y + finger / 2 + 0.145)
+        via(cell, "via1", sx, y + finger / 2, pad=0.0)
+        box(cell, "m2", sx - 0.1, y + finger / 2 - 0.145, sx + 0.1, y + finger / 2 + 0.145)
+
+    # gate strap above the fingers, contacted on every finger
+    gy = y + finger + 0.18
+    gx = x + strips[-1] + 0.6
+    box(cell, "poly", x + gates[0][0] - 0.1, gy, gx + 0.25, gy + 0.4)
+    for left, right in gates:
+        cx = x + (left + right) / 2
+        box(cell, "cont", cx - 0.08, gy + 0.12, cx + 0.08, gy + 0.28)
+    box(cell, "m1", x + (gates[0][0] + gates[0][1]) / 2 - 0.13, gy + 0.09, gx + 0.15, gy + 0.31)
+    via(cell, "via1", gx, gy + 0.2, pad=0.0)
+    box(cell, "m2", gx - 0.1, gy + 0.2 - 0.145, gx + 0.1, gy + 0.2 + 0.145)
+    pins.append((gx, gy + 0.2, g, "m2"))
+    return pins, max(x + bb.right, gx + 0.35), gy + 0.4, (x + bb.left, y + bb.bottom, x + bb.right, y + bb.top)
+
+
+def tap(cell, net, x, y, length, well):
+    """A tie strip along a group, wired at its left end."""
+    dev = pcell("ntap1" if well else "ptap1", w=f"{round(length, 2)}u", l="1u")
+    bb = dev.dbbox()
+    place(cell, dev, x, y)
+    via(cell, "via1", x + 0.5, y + 0.5, pad=0.0)
+    box(cell, "m2", x + 0.4, y + 0.5 - 0.145, x + 0.6, y + 0.5 + 0.145)
+    return [(x + 0.5, y + 0.5, net, "m2")], y + bb.top, (x + bb.left, y + bb.bottom, x + bb.right, y + bb.top)
+
+
+def res(cell, size, bottom, top, x, y):
+    w, l, pieces, segments = RES[size]
+    w /= pieces
+    dev = pcell("rppd", w=f"{w}u", l=f"{l / segments}u", NumberOfSegments=segments)
+    bb = dev.dbbox()
+    x -= bb.left
+    place(cell, dev, x, y)
+    ends = sorted([b for b in shapes(dev, "m1") if b.width() <= w + 1e-3 and b.height() < 0.5],
+                  key=lambda b: (b.left, b.bottom))
+    first = ends[0]
+    last = [b for b in ends if b.left == ends[-1].left]
+    last = last[-1] if segments % 2 else last[0]
+    pins = []
+    for end, net, frac in ((first, bottom, 0.25), (last, top, 0.75)):
+        px = x + end.left + max(0.2, min(frac * end.width(), end.width() - 0.2))
+        py = y + end.center().y
+        via(cell, "via1", px, py, pad=0.0)
+        box(cell, "m2", px - 0.1, py - 0.145, px + 0.1, py + 0.145)
+        pins.append((px, py, net, "m2"))
+    return pins, x + bb.right, y + bb.top, None
+
+
+def cap(cell, size, top, bottom, x, y, up=False):
+    side, pieces = CAP[size]
+    side = round(side / pieces ** 0.5, 2)
+    dev = pcell("cmim", w=f"{side}u", l=f"{side}u")
+    x0, y0 = x + 0.6, y + (0.6 if up else 3.3)
+    place(cell, dev, x0, y0)
+    edge, sign = (y0, -1) if not up else (y0 + side, 1)
+    bx, tx = x0 + 0.25 * side, x0 + 0.7 * side
+    by = edge + sign * 0.35
+    via(cell, "via4", bx, by)
+    box(cell, "top1", tx - 1.0, edge - sign * 1.0, tx + 1.0, edge + sign * 3.0)
+    box(cell, "m5", tx - 0.5, edge + sign * 1.3, tx + 0.5, edge + sign * 2.7)
+    box(cell, "topvia1", tx - 0.21, edge + sign * 1.79, tx + 0.21, edge + sign * 2.21)
+    via(cell, "via4", tx, edge + sign * 2.5)
+    pins = [(tx, edge + sign * 2.5, top, "m4"), (bx, by, bottom, "m4")]
+    return pins, x + side + 1.2, y + side + 3.9, None
+
+
+def draw(cell, item, x, y):
+    if item[0] in "pn":
+        return mos(cell, *item, x, y)
+    if item[0] == "r":
+        return res(cell, *item[1:], x, y)
+    return cap(cell, *item[1:], x, y)
+
+
+def row(cell, groups, x, y):
+    """Places the groups left to right, each under its tie strip; gives the pins and the row's top edge."""
+    pins, top = [], y
+    for tie, items in groups:
+        start, high, extents = x, y, []
+        x += 1.5 if tie else 0
+        for item in items:
+            got, right, up, extent = draw(cell, item, x, y)
+            pins += got
+            high = max(high, up)
+            if extent:
+                extents.append(extent)
+            x = right + GAP
+        top = max(top, high)
+        if tie:
+            # every diffusion within 20 um of a tie (LU.a, LU.b)
+            well = items[0][0] == "p"
+            got, top_strip, extent = tap(cell, tie, start, high + 0.6, x - GAP - start, well)
+            pins += got
+            extents.append(extent)
+            top = max(top, top_strip)
+            if well:
+                box(cell, "nwell", min(e[0] for e in extents), min(e[1] for e in extents),
+                    max(e[2] for e in extents), max(e[3] for e in extents))
+        x += WELL_GAP - GAP
+    return pins, top
+
+
+def nets_of(groups):
+    up, down = [], []
+    for tie, items in groups:
+        for item in items:
+            (down if item[0] == "c" else up).extend(item[2:])
+        if tie:
+            up.append(tie)
+    return list(dict.fromkeys(up)), list(dict.fromkeys(down))
+
+
+def stub(cell, pin, ty):
+    px, py, net, layer = pin
+    if layer == "m2":
+        box(cell, "m2", px - 0.1, py, px + 0.1, ty)
+        via(cell, "via2", px, ty)
+    else:
+        box(cell, "m4", px - 0.25, py, px + 0.25, ty)
+        via(cell, "via3", px, ty)
+
+
+def channels(bank):
+    """Nets of each channel (the row below wires up, caps above wire down) and the spine's nets."""
+    ups = [bank] + [nets_of(g)[0] for g in ROWS]
+    downs = [nets_of(g)[1] for g in ROWS] + [[]]
+    found = [list(dict.fromkeys(ups[k] + downs[k])) for k in range(len(ROWS) + 1)]
+    count = {}
+    for nets in found:
+        for net in nets:
+            count[net] = count.get(net, 0) + 1
+    spine = [n for n in dict.fromkeys(sum(found, [])) if count[n] > 1 or n in HALF_PORTS + SHARED]
+    return found, spine
+
+
+def half(cell, bank_pins, x0):
+    """One TIA above the bank's channel; gives the spine {net: (x, bottom)} and the bank's tracks."""
+    nets, spine = channels(list(dict.fromkeys(p[2] for p in bank_pins)))
+    column = {net: 1.0 + i * PITCH for i, net in enumerate(spine)}
+    tracks, wired, later, y = [], [[(p[0], p[2]) for p in bank_pins]], [], 0.0
+    for k, names in enumerate(nets):
+        track = {net: y + 0.6 + i * PITCH for i, net in enumerate(names)}
+        tracks.append(track)
+        y += 0.6 + len(names) * PITCH + 0.4
+        if k == len(ROWS):
+            break
+        pins, top = row(cell, ROWS[k], x0, y + 1.0)
+        for p in pins:
+            if p[3] == "m4":
+                stub(cell, p, track[p[2]])
+                wired[k].append((p[0], p[2]))
+            else:
+                later.append((k + 1, p))
+        wired.append([(p[0], p[2]) for p in pins if p[3] == "m2"])
+        y = top + 1.0
+    for k, p in later:
+        stub(cell, p, tracks[k][p[2]])
+
+    # tracks span their stubs and the spine; spine columns join the tracks of one net
+    for k, track in enumerate(tracks):
+        for net, ty in track.items():
+            xs = [x for x, n in wired[k] if n == net]
+            if net in column:
+                xs.append(column[net])
+                via(cell, "via3", column[net], ty)
+            box(cell, "m3", min(xs) - 0.3, ty - TRACK / 2, max(xs) + 0.3, ty + TRACK / 2)
+    spans = {}
+    for net, cx in column.items():
+        ys = [t[net] for t in tracks if net in t] + ([0.0] if net in SHARED else [])
+        box(cell, "m4", cx - 0.25, min(ys) - 0.25, cx + 0.25, max(ys) + 0.25)
+        spans[net] = (cx, min(ys))
+    return spans, tracks[0]
+
+
+def label(cell, net, layer, x, y, w=0.5, h=0.5):
+    number = LAYER[layer][0]
+    box(cell, layer, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
+    cell.shapes(ly.layer(number, 2)).insert(pya.DBox(snap(x - w / 2), snap(y - h / 2), snap(x + w / 2), snap(y + h / 2)))
+    cell.shapes(ly.layer(number, 25)).insert(pya.DText(net, snap(x), snap(y)))
+
+
+def core():
+    top = ly.create_cell("tia_core")
+    tia = ly.create_cell("tia_half")
+    x0 = 4.0 + len(channels(["ts", "ibias", "vdd"])[1]) * PITCH
+
+    # the bank: tails of both TIAs and the diode in one common-centroid row, dummies at the ends;
+    # the Q tails wire down to the mirrored half
+    unit = {"I": ("p", "MT", "ts", "ibias", "vdd"), "Q": ("p", "MT", "Q:ts", "Q:ibias", "Q:vdd"),
+            "D": ("p", "MB0", "ibias", "ibias", "vdd")}
+    dummy = ("p", "MB0", "vdd", "vdd", "vdd")
+    got, _ = row(top, [("vdd", [dummy, *(unit[u] for u in BANK), dummy])], x0 - 1.5, 0.0)
+    down = [(p[0], p[1], p[2][2:], p[3]) for p in got if p[2].startswith("Q:")]
+    up = [p for p in got if not p[2].startswith("Q:")]
+    x = max(p[0] for p in got) + 1.0 + WELL_GAP
+    (ib, vbias), right, _, _ = res(top, "RIB", "ib", "ibias", x, 0.0)
+    got, _, bank_top, _ = cap(top, "CVB", "vdd", "ibias", right + 2.0, -0.6, up=True)
+    up += [vbias, *got]
+
+    # I above the bank, Q its mirror image below
+    spine, track0 = half(tia, up + down, x0)
+    yi, yq = bank_top + 1.0, -2.0
+    top.insert(pya.DCellInstArray(tia.cell_index(), pya.DTrans(pya.DTrans.R0, pya.DVector(0, snap(yi)))))
+    top.insert(pya.DCellInstArray(tia.cell_index(), pya.DTrans(pya.DTrans.M0, pya.DVector(0, snap(yq)))))
+    for p in up:
+        stub(top, p, yi + track0[p[2]])
+    for p in down:
+        stub(top, p, yq - track0[p[2]])
+
+    # shared nets cross the bank on the spine; every port is labelled here
+    for net in SHARED:
+        cx = spine[net][0]
+        box(top, "m4", cx - 0.25, yq, cx + 0.25, yi)
+        label(top, PORTS[""][net], "m4", cx, (yq + yi) / 2)
+    for net in HALF_PORTS:
+        cx, bottom = spine[net]
+        label(top, PORTS["I"][net], "m4", cx, yi + bottom)
+        label(top, PORTS["Q"][net], "m4", cx, yq - bottom)
+    label(top, "ib", "m2", ib[0], ib[1] - 0.25, 0.2, 0.8)
+    return top
+
+
+def main():
+    top = core()
+    out = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds")
+    os.makedirs(out, exist_ok=True)
+    ly.write(os.path.join(out, "tia_core.gds"))
+    bb = top.dbbox()
+    print(f"tia_core: {bb.width():.1f} x {bb.height():.1f} um")
+
+
+main()
