@@ -32,6 +32,7 @@ test: unit
 
 # tia_core's layout, drawn by KLayout with the kit's PCells; no GDS is committed.
 KLAYOUT ?= klayout
+PDK_ROOT ?= /opt/pdk
 KLAYOUT_RUN = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz
 
 layout: build/gds/tia_core.gds
