@@ -1,0 +1,25 @@
+import os
+
+import pya
+
+root = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+tech = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
+out = os.path.join(root, "doc", "plots", "tia_core_layout.png")
+os.makedirs(os.path.dirname(out), exist_ok=True)
+
+view = pya.LayoutView()
+view.load_layout(os.path.join(root, "build", "gds", "tia_core.gds"))
+view.load_layer_props(tech)
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+
+# the metal fill of the big MIM plates hides the devices: draw plates and top metal as outlines
+for layer in view.each_layer():
+    if layer.source_layer in (36, 126, 125, 129, 67, 66, 128, 52, 51, 63):
+        layer.visible = layer.source_layer in (36,)
+        layer.dither_pattern = 1
+view.zoom_fit()
+view.save_image(out, 900, 960)
+print(out, os.path.getsize(out), "bytes")
