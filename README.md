@@ -83,6 +83,7 @@ The plots are drawn by docs/plots/make_plots.py from the rx and lo_mc records of
 
     make sim     # the whole receiver at the typical corner (signoff sim), its figures printed
     make test    # measurement tests, then `signoff run` on every configuration in signoff/, then the open list
+    make layout  # tia_core's GDS (build/gds/tia_core.gds), drawn by layout/tia_core.py in KLayout
 
 `make test` is what CI runs (.ci/run installs the Python packages into .venv in the clone first). It fails
 on SIGNOFF FAIL or ERROR. The last line of `signoff run` decides: only **SIGNOFF PASS** is signed off;
@@ -92,6 +93,7 @@ SIGNOFF OPEN means that everything failing stands in signoff/pending, which `mak
 
 - ngspice (45 here), with the kit's OSDI models;
 - the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk/ihp-sg13g2`);
+- KLayout (0.30 here), which draws tia_core with the kit's PCells;
 - `signoff`, the project's sign-off command (`signoff help`): it runs the benches at the corners of the
   specification with fixed-seed mismatch and holds each figure to the locked limits;
 - Python 3 with numpy and pytest (requirements.txt; .ci/run installs them into .venv).
@@ -105,7 +107,8 @@ SIGNOFF OPEN means that everything failing stands in signoff/pending, which `mak
 | benches/ | plain ngspice decks, one for each bench of the specification and of the project's own rows |
 | measure/ | the Python that turns a deck's record into figures (rx, lo, loop, startup) |
 | tests/ | pytest tests of measure/ on synthetic records; tests/cases holds generated bad records |
-| signoff/ | humiq.toml (the configuration), humiq.limits.toml (the locked limits, an unchanged copy), pending |
+| layout/ | tia_core.py (the drawn core, from the kit's PCells), plot.py (its picture, doc/plots/tia_core_layout.png) |
+| signoff/ | humiq.toml (the configuration), tia_core.toml (the drawn core alone: DRC, LVS, core_offset), the locked limits (unchanged copies), pending |
 | docs/ | review.md (the review table), failures.md (design failures, cause and fix) |
 
 ## CI time

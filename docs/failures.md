@@ -90,3 +90,20 @@ bench and corner named.
   nodes, which converged at once. Fix: minimum hv park switches driven by the level-shifted enable hold each
   node at its nearer rail (the tail at vss, so the input pair stays off); every DC method now converges at
   cold, tt and fast, and VDDIO draws 3 nA off at ff, 85 C, 3.6 V.
+
+## tia_core layout
+
+- **Every cap_cmim top plate open in LVS** (signoff extract, first draw). Cause: the PCell's TopMetal1
+  plate ends 0.07 um inside the MIM edge at 14 um and 0.04 um outside it at 10 um, so a TopMetal1 tab
+  drawn from the MIM edge outwards missed some plates. Fix: the tab starts 1 um inside the plate.
+- **MIM.g on C_BB2** (signoff run signoff/tia_core.toml, drc): one 81.6 um square is 6659 um2, against
+  5625 um2 for one MIM. Fix: two 57.7 um squares in parallel on each OTA input, which LVS merges into the
+  schematic's one.
+- **LU.a and LU.b, 34 and 12 points further than 20 um from a tie** (same check), with ties only at the
+  row ends. Fix: a tie strip along the top of every group of transistors (ntap1 on the well's net, ptap1
+  on vss).
+- **core_offset read 7 % low from port voltages alone.** Cause: the OTA's DC gain under R_F is only 140
+  to 175, so its input stands short of the offset by outd/A. Checked on tia_offset's own deck with the
+  port formula added (schematic, tt, the same 30 draws): 0.927 of vos_mv on average. Fix: a second
+  operating point with 40 uA pushed from bbin to bbip gives A, and vos = vin + outd/A; in the same check
+  it agreed with vos_mv within 9 uV in every sample (sigma 0.521 against 0.519 mV).
