@@ -21,5 +21,6 @@ for layer in view.each_layer():
         layer.visible = layer.source_layer in (36,)
         layer.dither_pattern = 1
 view.zoom_fit()
-view.save_image(out, 900, 960)
+box = view.active_cellview().cell.dbbox()
+view.save_image(out, int(1000 * box.width() / box.height()) + 20, 1000)
 print(out, os.path.getsize(out), "bytes")

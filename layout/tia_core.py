@@ -76,8 +76,8 @@ ROWS = [
              ("r", "RS", "outp", "ocm"), ("r", "RS", "outn", "ocm"),
              ("c", "CS", "outp", "ocm"), ("c", "CS", "outn", "ocm"),
              ("c", "CC", "x1", "z1"), ("c", "CC", "x2", "z2")])],
-    [(None, [("c", "CB", "inp", "vss"), ("c", "CB", "inn", "vss"), ("c", "CB", "inn", "vss"), ("c", "CB", "inp", "vss"),
-             ("c", "CF", "inp", "outn"), ("c", "CF", "inn", "outp")])],
+    [(None, [("c", "CB", "inp", "vss"), ("c", "CB", "inn", "vss"), ("c", "CF", "inp", "outn")])],
+    [(None, [("c", "CB", "inn", "vss"), ("c", "CB", "inp", "vss"), ("c", "CF", "inn", "outp")])],
 ]
 HALF_PORTS = ["bbp", "bbn", "outp", "outn"]
 SHARED = ["vdd", "vss", "ibias", "vcm", "tst"]
