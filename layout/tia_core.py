@@ -2,7 +2,8 @@ import os
 
 import pya
 
-# sizes of cells/tia.sp and cells/tia_core.sp: one unit's w and l (um) and fingers
+# sizes of cells/tia.sp and cells/tia_core.sp: one unit's w and l (um) and fingers; a key names the
+# first device of its size (M1 the pair's units, MT the tail units, MB0 the bank diode's)
 MOS = {
     "M1": (50, 0.4, 10),
     "MT": (80, 1, 8),
@@ -19,7 +20,8 @@ MOS = {
     "MDT": (0.5, 4, 1),
     "MPU": (1, 1, 1),
     "MJ": (2, 0.13, 1),
-    "TG": (20, 0.13, 4),
+    "TN": (20, 0.13, 4),
+    "TP": (20, 0.13, 4),
     "IN": (1, 0.13, 1),
     "IP": (2, 0.13, 1),
 }
@@ -60,7 +62,7 @@ ROWS = [
               ("p", "M9", "s7", "ibias", "vdd"), ("p", "M9", "s8", "ibias", "vdd"),
               ("p", "MNBp", "vnb", "ibias", "vdd"), ("p", "MPU", "rdet", "ibias", "vdd"),
               ("p", "MJ", "x1", "rdet", "vdd"), ("p", "MJ", "x2", "rdet", "vdd"),
-              ("p", "IP", "tstb", "tst", "vdd"), ("p", "TG", "bbp", "tstb", "bbn")])],
+              ("p", "IP", "tstb", "tst", "vdd"), ("p", "TP", "bbp", "tstb", "bbn")])],
     [("ts", pair()),
      ("s7", [("p", "M7", "vcmfb", "ocm", "s7")]),
      ("s8", [("p", "M7", "d8", "vcm", "s8")])],
@@ -69,13 +71,14 @@ ROWS = [
              ("n", "MNB", "vnb", "vnb", "vss"),
              ("n", "M5", "outp", "x1", "vss"), ("n", "M5", "outn", "x2", "vss"),
              ("n", "M10", "vcmfb", "vcmfb", "vss"), ("n", "M10", "d8", "d8", "vss"),
-             ("n", "MDT", "rdet", "ocm", "vss"), ("n", "TG", "bbp", "tst", "bbn"),
+             ("n", "MDT", "rdet", "ocm", "vss"), ("n", "TN", "bbp", "tst", "bbn"),
              ("n", "IN", "tstb", "tst", "vss")])],
     [(None, [("r", "RB", "bbp", "inp"), ("r", "RB", "bbn", "inn"), *feedback(),
              ("r", "RZ", "z1", "outp"), ("r", "RZ", "z2", "outn"), ("r", "RDG", "s7", "s8"),
              ("r", "RS", "outp", "ocm"), ("r", "RS", "outn", "ocm"),
              ("c", "CS", "outp", "ocm"), ("c", "CS", "outn", "ocm"),
              ("c", "CC", "x1", "z1"), ("c", "CC", "x2", "z2")])],
+    # C_BB2 pieces cross-coupled over two rows
     [(None, [("c", "CB", "inp", "vss"), ("c", "CB", "inn", "vss"), ("c", "CF", "inp", "outn")])],
     [(None, [("c", "CB", "inn", "vss"), ("c", "CB", "inp", "vss"), ("c", "CF", "inn", "outp")])],
 ]
@@ -85,7 +88,7 @@ PORTS = {"I": {"bbp": "bbip", "bbn": "bbin", "outp": "outip", "outn": "outin"},
          "Q": {"bbp": "bbqp", "bbn": "bbqn", "outp": "outqp", "outn": "outqn"},
          "": {"vdd": "vdd", "vss": "vss", "ibias": "vbias", "vcm": "vcm", "tst": "tst"}}
 
-LAYER = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
+LAYER = {"poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
          "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
          "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
          "topvia1": (125, 0), "top1": (126, 0)}
