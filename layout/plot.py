@@ -15,7 +15,7 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 
-# the metal fill of the big MIM plates hides the devices: draw plates and top metal as outlines
+# the cap plates would hide the devices: MIM is drawn hollow, and the plates, vias and marks not at all
 for layer in view.each_layer():
     if layer.source_layer in (36, 126, 125, 129, 67, 66, 128, 52, 51, 63):
         layer.visible = layer.source_layer in (36,)
