@@ -92,8 +92,8 @@ LAYER = {"poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
          "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
          "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
          "topvia1": (125, 0), "top1": (126, 0)}
-PITCH = 1.0       # channel tracks
-TRACK = 0.5
+TRACK = 0.5       # channel tracks and spine columns, 0.5 um apart
+SUPPLY = 2.0      # vdd and vss carry the TIAs' 4 mA
 GAP = 1.0         # devices in a group
 WELL_GAP = 3.0    # groups in their own wells
 
@@ -110,6 +110,27 @@ def snap(v):
 def box(cell, layer, x1, y1, x2, y2):
     cell.shapes(ly.layer(*LAYER[layer])).insert(
         pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
+
+
+def width(net):
+    return SUPPLY if net in ("vdd", "vss") else TRACK
+
+
+def lanes(nets, start):
+    """Centres of tracks or columns laid side by side from start."""
+    found = {}
+    for net in nets:
+        found[net] = start + width(net) / 2
+        start += width(net) + 0.5
+    return found, start
+
+
+def vias(cell, name, x, y, w, h):
+    """As many vias as fit in a w x h crossing, spaced for large arrays (V3.b1)."""
+    nx, ny = max(1, int((w - 0.1) / 0.5)), max(1, int((h - 0.1) / 0.5))
+    for i in range(nx):
+        for j in range(ny):
+            via(cell, name, x + (i - (nx - 1) / 2) * 0.5, y + (j - (ny - 1) / 2) * 0.5)
 
 
 def via(cell, name, x, y, size=0.19, pad=0.05):
@@ -294,12 +315,11 @@ def channels(bank):
 def half(cell, bank_pins, x0):
     """One TIA above the bank's channel; gives the spine {net: (x, bottom)} and the bank's tracks."""
     nets, spine = channels(list(dict.fromkeys(p[2] for p in bank_pins)))
-    column = {net: 1.0 + i * PITCH for i, net in enumerate(spine)}
+    column, _ = lanes(spine, 0.5)
     tracks, wired, later, y = [], [[(p[0], p[2]) for p in bank_pins]], [], 0.0
     for k, names in enumerate(nets):
-        track = {net: y + 0.6 + i * PITCH for i, net in enumerate(names)}
+        track, y = lanes(names, y + 0.5)
         tracks.append(track)
-        y += 0.6 + len(names) * PITCH + 0.4
         if k == len(ROWS):
             break
         pins, top = row(cell, ROWS[k], x0, y + 1.0)
@@ -318,14 +338,16 @@ def half(cell, bank_pins, x0):
     for k, track in enumerate(tracks):
         for net, ty in track.items():
             xs = [x for x, n in wired[k] if n == net]
+            w = width(net)
             if net in column:
                 xs.append(column[net])
-                via(cell, "via3", column[net], ty)
-            box(cell, "m3", min(xs) - 0.3, ty - TRACK / 2, max(xs) + 0.3, ty + TRACK / 2)
+                vias(cell, "via3", column[net], ty, w, w)
+            box(cell, "m3", min(xs) - w / 2, ty - w / 2, max(xs) + w / 2, ty + w / 2)
     spans = {}
     for net, cx in column.items():
         ys = [t[net] for t in tracks if net in t] + ([0.0] if net in SHARED else [])
-        box(cell, "m4", cx - 0.25, min(ys) - 0.25, cx + 0.25, max(ys) + 0.25)
+        w = width(net)
+        box(cell, "m4", cx - w / 2, min(ys) - w / 2, cx + w / 2, max(ys) + w / 2)
         spans[net] = (cx, min(ys))
     return spans, tracks[0]
 
@@ -340,7 +362,7 @@ def label(cell, net, layer, x, y, w=0.5, h=0.5):
 def core():
     top = ly.create_cell("tia_core")
     tia = ly.create_cell("tia_half")
-    x0 = 4.0 + len(channels(["ts", "ibias", "vdd"])[1]) * PITCH
+    x0 = lanes(channels(["ts", "ibias", "vdd"])[1], 0.5)[1] + 3.0
 
     # the bank: tails of both TIAs and the diode in one common-centroid row, dummies at the ends;
     # the Q tails wire down to the mirrored half
@@ -368,7 +390,7 @@ def core():
     # shared nets cross the bank on the spine; every port is labelled here
     for net in SHARED:
         cx = spine[net][0]
-        box(top, "m4", cx - 0.25, yq, cx + 0.25, yi)
+        box(top, "m4", cx - width(net) / 2, yq, cx + width(net) / 2, yi)
         label(top, PORTS[""][net], "m4", cx, (yq + yi) / 2)
     for net in HALF_PORTS:
         cx, bottom = spine[net]
