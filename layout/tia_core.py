@@ -2,28 +2,28 @@ import os
 
 import pya
 
-# sizes of cells/tia.sp and cells/tia_core.sp: one unit's w and l (um) and fingers; a key names the
-# first device of its size (M1 the pair's units, MT the tail units, MB0 the bank diode's)
+# drawn units of cells/tia.sp and cells/tia_core.sp: w and l (um), fingers, and units (a side, a TIA or
+# in the bank); parallel units of one size are merged by LVS. A key names the first device of its size.
 MOS = {
-    "M1": (50, 0.4, 10),
-    "MT": (80, 1, 8),
-    "MB0": (10, 1, 1),
-    "M3a": (16, 4, 4),
-    "M3b": (3.2, 1, 1),
-    "MNBp": (11, 1, 2),
-    "MNB": (2, 4, 1),
-    "M5": (60, 0.2, 12),
-    "ML5": (260, 0.25, 52),
-    "M7": (20, 0.5, 4),
-    "M9": (64, 1, 8),
-    "M10": (3.2, 1, 1),
-    "MDT": (0.5, 4, 1),
-    "MPU": (1, 1, 1),
-    "MJ": (2, 0.13, 1),
-    "TN": (20, 0.13, 4),
-    "TP": (20, 0.13, 4),
-    "IN": (1, 0.13, 1),
-    "IP": (2, 0.13, 1),
+    "M1": (50, 0.4, 10, 4),
+    "MT": (80, 1, 8, 4),
+    "MB0": (10, 1, 1, 4),
+    "M3a": (16, 4, 4, 1),
+    "M3b": (3.2, 1, 1, 1),
+    "MNBp": (11, 1, 2, 1),
+    "MNB": (2, 4, 1, 1),
+    "M5": (60, 0.2, 12, 1),
+    "ML5": (260, 0.25, 52, 1),
+    "M7": (20, 0.5, 4, 1),
+    "M9": (64, 1, 8, 1),
+    "M10": (3.2, 1, 1, 1),
+    "MDT": (0.5, 4, 1, 1),
+    "MPU": (1, 1, 1, 1),
+    "MJ": (2, 0.13, 1, 1),
+    "TN": (20, 0.13, 4, 1),
+    "TP": (20, 0.13, 4, 1),
+    "IN": (1, 0.13, 1, 1),
+    "IP": (2, 0.13, 1, 1),
 }
 # w and l (um), pieces in parallel, segments in series
 RES = {
@@ -37,42 +37,62 @@ RES = {
 # square side (um), and pieces in parallel: one MIM may hold at most 5625 um2 (MIM.g)
 CAP = {"CB": (81.6, 2), "CF": (40.8, 1), "CS": (14, 1), "CC": (12.7, 1), "CVB": (18.3, 1)}
 
-# common-centroid orders: A, B the two sides of the input pair; I, Q the tails, D the bank diode
-PAIR = "ABBAABBA"
-BANK = "IQQIDDDDIQQI"
-# interdigitated R_F pieces: P from inp to outn, N from inn to outp
-RF = "PNNP"
+
+def centroid(outer, centre=None):
+    """A mirror-symmetric order: the outer kinds in turn from both ends, the centre kind in the middle."""
+    left, count = [], {kind: n // 2 for kind, n in outer}
+    assert all(n % 2 == 0 for _, n in outer), "split the units: an odd count has no common centroid"
+    while any(count.values()):
+        for kind, _ in outer:
+            if count[kind]:
+                left.append(kind)
+                count[kind] -= 1
+    middle = []
+    if centre:
+        left += [centre[0]] * (centre[1] // 2)
+        middle = [centre[0]] * (centre[1] % 2)
+    return left + middle + left[::-1]
+
+
+def units(kind, size, d, g, s):
+    return [(kind, size, d, g, s)] * MOS[size][3]
+
+
+def matched(kind, size, a, b):
+    """Two sides of one size, common-centroid when their counts are even, else interdigitated."""
+    n = MOS[size][3]
+    order = centroid([("a", n), ("b", n)]) if n % 2 == 0 else ["a", "b"] * n
+    return [(kind, size, *(a if u == "a" else b)) for u in order]
 
 
 def pair():
-    side = {"A": ("x1", "inp"), "B": ("x2", "inn")}
     dummy = ("p", "M1", "ts", "ts", "ts")
-    return [dummy, *(("p", "M1", side[u][0], side[u][1], "ts") for u in PAIR), dummy]
+    return [dummy, *matched("p", "M1", ("x1", "inp", "ts"), ("x2", "inn", "ts")), dummy]
 
 
 def feedback():
     piece = {"P": ("inp", "outn"), "N": ("inn", "outp")}
-    return [("r", "RF", *piece[u]) for u in RF]
+    return [("r", "RF", *piece[u]) for u in centroid([("P", RES["RF"][2]), ("N", RES["RF"][2])])]
 
 
 # one TIA, rows from the bank outwards; a row is groups under one tie strip (the well's net, vss, or None)
 # mos: kind, size, drain, gate, source; r: bottom, top; c: top plate, bottom plate
 ROWS = [
-    [("vdd", [("p", "ML5", "outp", "ibias", "vdd"), ("p", "ML5", "outn", "ibias", "vdd"),
-              ("p", "M9", "s7", "ibias", "vdd"), ("p", "M9", "s8", "ibias", "vdd"),
-              ("p", "MNBp", "vnb", "ibias", "vdd"), ("p", "MPU", "rdet", "ibias", "vdd"),
-              ("p", "MJ", "x1", "rdet", "vdd"), ("p", "MJ", "x2", "rdet", "vdd"),
-              ("p", "IP", "tstb", "tst", "vdd"), ("p", "TP", "bbp", "tstb", "bbn")])],
+    [("vdd", [*matched("p", "ML5", ("outp", "ibias", "vdd"), ("outn", "ibias", "vdd")),
+              *matched("p", "M9", ("s7", "ibias", "vdd"), ("s8", "ibias", "vdd")),
+              *units("p", "MNBp", "vnb", "ibias", "vdd"), *units("p", "MPU", "rdet", "ibias", "vdd"),
+              *matched("p", "MJ", ("x1", "rdet", "vdd"), ("x2", "rdet", "vdd")),
+              *units("p", "IP", "tstb", "tst", "vdd"), *units("p", "TP", "bbp", "tstb", "bbn")])],
     [("ts", pair()),
-     ("s7", [("p", "M7", "vcmfb", "ocm", "s7")]),
-     ("s8", [("p", "M7", "d8", "vcm", "s8")])],
-    [("vss", [("n", "M3a", "x1", "vnb", "vss"), ("n", "M3a", "x2", "vnb", "vss"),
-             ("n", "M3b", "x1", "vcmfb", "vss"), ("n", "M3b", "x2", "vcmfb", "vss"),
-             ("n", "MNB", "vnb", "vnb", "vss"),
-             ("n", "M5", "outp", "x1", "vss"), ("n", "M5", "outn", "x2", "vss"),
-             ("n", "M10", "vcmfb", "vcmfb", "vss"), ("n", "M10", "d8", "d8", "vss"),
-             ("n", "MDT", "rdet", "ocm", "vss"), ("n", "TN", "bbp", "tst", "bbn"),
-             ("n", "IN", "tstb", "tst", "vss")])],
+     ("s7", units("p", "M7", "vcmfb", "ocm", "s7")),
+     ("s8", units("p", "M7", "d8", "vcm", "s8"))],
+    [("vss", [*matched("n", "M3a", ("x1", "vnb", "vss"), ("x2", "vnb", "vss")),
+              *matched("n", "M3b", ("x1", "vcmfb", "vss"), ("x2", "vcmfb", "vss")),
+              *units("n", "MNB", "vnb", "vnb", "vss"),
+              *matched("n", "M5", ("outp", "x1", "vss"), ("outn", "x2", "vss")),
+              *units("n", "M10", "vcmfb", "vcmfb", "vss"), *units("n", "M10", "d8", "d8", "vss"),
+              *units("n", "MDT", "rdet", "ocm", "vss"), *units("n", "TN", "bbp", "tst", "bbn"),
+              *units("n", "IN", "tstb", "tst", "vss")])],
     [(None, [("r", "RB", "bbp", "inp"), ("r", "RB", "bbn", "inn"), *feedback(),
              ("r", "RZ", "z1", "outp"), ("r", "RZ", "z2", "outn"), ("r", "RDG", "s7", "s8"),
              ("r", "RS", "outp", "ocm"), ("r", "RS", "outn", "ocm"),
@@ -165,7 +185,7 @@ def place(cell, sub, x, y):
 # well must cover; a pin is (x, y, net, metal of its stub), and stubs run to the net's channel track
 
 def mos(cell, kind, size, d, g, s, x, y):
-    w, l, ng = MOS[size]
+    w, l, ng, _ = MOS[size]
     dev = pcell("pmos" if kind == "p" else "nmos", w=f"{w}u", l=f"{l}u", ng=ng)
     finger = w / ng
     bb = dev.dbbox()
@@ -369,7 +389,8 @@ def core():
     unit = {"I": ("p", "MT", "ts", "ibias", "vdd"), "Q": ("p", "MT", "Q:ts", "Q:ibias", "Q:vdd"),
             "D": ("p", "MB0", "ibias", "ibias", "vdd")}
     dummy = ("p", "MB0", "vdd", "vdd", "vdd")
-    got, _ = row(top, [("vdd", [dummy, *(unit[u] for u in BANK), dummy])], x0 - 1.5, 0.0)
+    order = centroid([("I", MOS["MT"][3]), ("Q", MOS["MT"][3])], ("D", MOS["MB0"][3]))
+    got, _ = row(top, [("vdd", [dummy, *(unit[u] for u in order), dummy])], x0 - 1.5, 0.0)
     down = [(p[0], p[1], p[2][2:], p[3]) for p in got if p[2].startswith("Q:")]
     up = [p for p in got if not p[2].startswith("Q:")]
     x = max(p[0] for p in got) + 1.0 + WELL_GAP
