@@ -213,14 +213,17 @@ def mos(cell, kind, size, d, g, s, x, y):
     return pins, max(x + bb.right, gx + 0.35), gy + 0.4, (x + bb.left, y + bb.bottom, x + bb.right, y + bb.top)
 
 
-def tap(cell, net, x, y, length, well):
-    """A tie strip along a group, wired at its left end."""
+def tap(cell, net, x, low, high, length, well):
+    """Tie strips below and above a group, joined at their left end and wired there."""
     dev = pcell("ntap1" if well else "ptap1", w=f"{round(length, 2)}u", l="1u")
     bb = dev.dbbox()
-    place(cell, dev, x, y)
-    via(cell, "via1", x + 0.5, y + 0.5, pad=0.0)
-    box(cell, "m2", x + 0.4, y + 0.5 - 0.145, x + 0.6, y + 0.5 + 0.145)
-    return [(x + 0.5, y + 0.5, net, "m2")], y + bb.top, (x + bb.left, y + bb.bottom, x + bb.right, y + bb.top)
+    place(cell, dev, x, low - 1.0)
+    place(cell, dev, x, high)
+    box(cell, "m1", x + 0.1, low - 0.9, x + 0.6, high + 0.9)
+    via(cell, "via1", x + 0.5, high + 0.5, pad=0.0)
+    box(cell, "m2", x + 0.4, high + 0.5 - 0.145, x + 0.6, high + 0.5 + 0.145)
+    extent = (x + bb.left, low - 1.0 + bb.bottom, x + bb.right, high + bb.top)
+    return [(x + 0.5, high + 0.5, net, "m2")], high + bb.top, extent
 
 
 def res(cell, size, bottom, top, x, y):
@@ -286,9 +289,9 @@ def row(cell, groups, x, y):
             x = right + GAP
         top = max(top, high)
         if tie:
-            # every diffusion within 20 um of a tie (LU.a, LU.b)
+            # every diffusion within 20 um of a tie (LU.a, LU.b), also under 20 um fingers
             well = items[0][0] == "p"
-            got, top_strip, extent = tap(cell, tie, start, high + 0.6, x - GAP - start, well)
+            got, top_strip, extent = tap(cell, tie, start, y - 0.8, high + 0.6, x - GAP - start, well)
             pins += got
             extents.append(extent)
             top = max(top, top_strip)
@@ -342,7 +345,7 @@ def half(cell, bank_pins, x0):
         tracks.append(track)
         if k == len(ROWS):
             break
-        pins, top = row(cell, ROWS[k], x0, y + 1.0)
+        pins, top = row(cell, ROWS[k], x0, y + 3.0)
         for p in pins:
             if p[3] == "m4":
                 stub(cell, p, track[p[2]])
@@ -400,7 +403,7 @@ def core():
 
     # I above the bank, Q its mirror image below
     spine, track0 = half(tia, up + down, x0)
-    yi, yq = bank_top + 1.0, -2.0
+    yi, yq = bank_top + 1.0, -3.0
     top.insert(pya.DCellInstArray(tia.cell_index(), pya.DTrans(pya.DTrans.R0, pya.DVector(0, snap(yi)))))
     top.insert(pya.DCellInstArray(tia.cell_index(), pya.DTrans(pya.DTrans.M0, pya.DVector(0, snap(yq)))))
     for p in up:
