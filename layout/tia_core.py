@@ -36,6 +36,8 @@ RES = {
 }
 # square side (um), and pieces in parallel: one MIM may hold at most 5625 um2 (MIM.g)
 CAP = {"CB": (81.6, 2), "CF": (40.8, 1), "CS": (14, 1), "CC": (12.7, 1), "CVB": (18.3, 1)}
+# rows of the input pair's array
+PAIR_ROWS = 2
 
 
 def centroid(outer, centre=None):
@@ -54,6 +56,13 @@ def centroid(outer, centre=None):
     return left + middle + left[::-1]
 
 
+def fold(order, rows):
+    """Rows of a mirror-symmetric order, each left to right: the array is symmetric about its centre."""
+    n = len(order) // rows
+    assert n * rows == len(order)
+    return [order[i * n:(i + 1) * n] for i in range(rows)]
+
+
 def units(kind, size, d, g, s):
     return [(kind, size, d, g, s)] * MOS[size][3]
 
@@ -66,8 +75,12 @@ def matched(kind, size, a, b):
 
 
 def pair():
+    """The input pair's rows, each a group in the tail's well with a dummy at both ends."""
+    side = {"a": ("x1", "inp", "ts"), "b": ("x2", "inn", "ts")}
     dummy = ("p", "M1", "ts", "ts", "ts")
-    return [dummy, *matched("p", "M1", ("x1", "inp", "ts"), ("x2", "inn", "ts")), dummy]
+    n = MOS["M1"][3]
+    rows = fold(centroid([("a", n), ("b", n)]), PAIR_ROWS)
+    return [[("ts", [dummy, *(("p", "M1", *side[u]) for u in units), dummy])] for units in rows]
 
 
 def feedback():
@@ -77,13 +90,15 @@ def feedback():
 
 # one TIA, rows from the bank outwards; a row is groups under one tie strip (the well's net, vss, or None)
 # mos: kind, size, drain, gate, source; r: bottom, top; c: top plate, bottom plate
+PAIR = pair()
 ROWS = [
     [("vdd", [*matched("p", "ML5", ("outp", "ibias", "vdd"), ("outn", "ibias", "vdd")),
               *matched("p", "M9", ("s7", "ibias", "vdd"), ("s8", "ibias", "vdd")),
               *units("p", "MNBp", "vnb", "ibias", "vdd"), *units("p", "MPU", "rdet", "ibias", "vdd"),
               *matched("p", "MJ", ("x1", "rdet", "vdd"), ("x2", "rdet", "vdd")),
               *units("p", "IP", "tstb", "tst", "vdd"), *units("p", "TP", "bbp", "tstb", "bbn")])],
-    [("ts", pair()),
+    *PAIR[:-1],
+    [*PAIR[-1],
      ("s7", units("p", "M7", "vcmfb", "ocm", "s7")),
      ("s8", units("p", "M7", "d8", "vcm", "s8"))],
     [("vss", [*matched("n", "M3a", ("x1", "vnb", "vss"), ("x2", "vnb", "vss")),
@@ -104,6 +119,7 @@ ROWS = [
 ]
 HALF_PORTS = ["bbp", "bbn", "outp", "outn"]
 SHARED = ["vdd", "vss", "ibias", "vcm", "tst"]
+BANK = ["ts"]
 PORTS = {"I": {"bbp": "bbip", "bbn": "bbin", "outp": "outip", "outn": "outin"},
          "Q": {"bbp": "bbqp", "bbn": "bbqn", "outp": "outqp", "outn": "outqn"},
          "": {"vdd": "vdd", "vss": "vss", "ibias": "vbias", "vcm": "vcm", "tst": "tst"}}
@@ -322,24 +338,24 @@ def stub(cell, pin, ty):
         via(cell, "via3", px, ty)
 
 
-def channels(bank):
+def channels():
     """Nets of each channel (the row below wires up, caps above wire down) and the spine's nets."""
-    ups = [bank] + [nets_of(g)[0] for g in ROWS]
+    ups = [[]] + [nets_of(g)[0] for g in ROWS]
     downs = [nets_of(g)[1] for g in ROWS] + [[]]
     found = [list(dict.fromkeys(ups[k] + downs[k])) for k in range(len(ROWS) + 1)]
     count = {}
     for nets in found:
         for net in nets:
             count[net] = count.get(net, 0) + 1
-    spine = [n for n in dict.fromkeys(sum(found, [])) if count[n] > 1 or n in HALF_PORTS + SHARED]
+    spine = [n for n in dict.fromkeys(sum(found, [])) if count[n] > 1 or n in HALF_PORTS + SHARED + BANK]
     return found, spine
 
 
-def half(cell, bank_pins, x0):
-    """One TIA above the bank's channel; gives the spine {net: (x, bottom)} and the bank's tracks."""
-    nets, spine = channels(list(dict.fromkeys(p[2] for p in bank_pins)))
+def half(cell, x0):
+    """One TIA; gives its spine {net: (x, bottom)}. The spine's supplies and ts reach down to the bank."""
+    nets, spine = channels()
     column, _ = lanes(spine, 0.5)
-    tracks, wired, later, y = [], [[(p[0], p[2]) for p in bank_pins]], [], 0.0
+    tracks, wired, later, y = [], [[]], [], 0.0
     for k, names in enumerate(nets):
         track, y = lanes(names, y + 0.5)
         tracks.append(track)
@@ -368,11 +384,11 @@ def half(cell, bank_pins, x0):
             box(cell, "m3", min(xs) - w / 2, ty - w / 2, max(xs) + w / 2, ty + w / 2)
     spans = {}
     for net, cx in column.items():
-        ys = [t[net] for t in tracks if net in t] + ([0.0] if net in SHARED else [])
+        ys = [t[net] for t in tracks if net in t] + ([0.0] if net in SHARED + BANK else [])
         w = width(net)
         box(cell, "m4", cx - w / 2, min(ys) - w / 2, cx + w / 2, max(ys) + w / 2)
         spans[net] = (cx, min(ys))
-    return spans, tracks[0]
+    return spans
 
 
 def label(cell, net, layer, x, y, w=0.5, h=0.5):
@@ -385,37 +401,55 @@ def label(cell, net, layer, x, y, w=0.5, h=0.5):
 def core():
     top = ly.create_cell("tia_core")
     tia = ly.create_cell("tia_half")
-    x0 = lanes(channels(["ts", "ibias", "vdd"])[1], 0.5)[1] + 3.0
+    x0 = lanes(channels()[1], 0.5)[1] + 3.0
 
-    # the bank: tails of both TIAs and the diode in one common-centroid row, dummies at the ends;
-    # the Q tails wire down to the mirrored half
-    unit = {"I": ("p", "MT", "ts", "ibias", "vdd"), "Q": ("p", "MT", "Q:ts", "Q:ibias", "Q:vdd"),
+    # the bank: the diode and the tails of both TIAs as one common-centroid array of two rows, with
+    # dummies at the ends; each row wires into its own channel between them
+    unit = {"I": ("p", "MT", "I:ts", "ibias", "vdd"), "Q": ("p", "MT", "Q:ts", "ibias", "vdd"),
             "D": ("p", "MB0", "ibias", "ibias", "vdd")}
     dummy = ("p", "MB0", "vdd", "vdd", "vdd")
-    order = centroid([("I", MOS["MT"][3]), ("Q", MOS["MT"][3])], ("D", MOS["MB0"][3]))
-    got, _ = row(top, [("vdd", [dummy, *(unit[u] for u in order), dummy])], x0 - 1.5, 0.0)
-    down = [(p[0], p[1], p[2][2:], p[3]) for p in got if p[2].startswith("Q:")]
-    up = [p for p in got if not p[2].startswith("Q:")]
-    x = max(p[0] for p in got) + 1.0 + WELL_GAP
+    lower, upper = fold(centroid([("I", MOS["MT"][3]), ("Q", MOS["MT"][3])], ("D", MOS["MB0"][3])), 2)
+    up, high = row(top, [("vdd", [dummy, *(unit[u] for u in lower), dummy])], x0 - 1.5, 0.0)
+    x = max(p[0] for p in up) + 1.0 + WELL_GAP
     (ib, vbias), right, _, _ = res(top, "RIB", "ib", "ibias", x, 0.0)
-    got, _, bank_top, _ = cap(top, "CVB", "vdd", "ibias", right + 2.0, -0.6, up=True)
+    got, _, cap_top, _ = cap(top, "CVB", "vdd", "ibias", right + 2.0, -0.6, up=True)
     up += [vbias, *got]
+    nets = ["Q:ts", "vdd", "ibias", "I:ts"]
+    below, y = lanes(nets, max(high, cap_top) + 0.5)
+    above, y = lanes(nets, y)
+    down, high = row(top, [("vdd", [dummy, *(unit[u] for u in upper), dummy])], x0 - 1.5, y + 3.0)
+    for p in up:
+        stub(top, p, below[p[2]])
+    for p in down:
+        stub(top, p, above[p[2]])
 
     # I above the bank, Q its mirror image below
-    spine, track0 = half(tia, up + down, x0)
-    yi, yq = bank_top + 1.0, -3.0
+    spine = half(tia, x0)
+    yi, yq = high + 1.0, -3.0
     top.insert(pya.DCellInstArray(tia.cell_index(), pya.DTrans(pya.DTrans.R0, pya.DVector(0, snap(yi)))))
     top.insert(pya.DCellInstArray(tia.cell_index(), pya.DTrans(pya.DTrans.M0, pya.DVector(0, snap(yq)))))
-    for p in up:
-        stub(top, p, yi + track0[p[2]])
-    for p in down:
-        stub(top, p, yq - track0[p[2]])
 
-    # shared nets cross the bank on the spine; every port is labelled here
+    # shared nets cross the bank on the spine; ts comes down from each half into the lower channel,
+    # and a spine place that is free in the bank joins the two channels' Q:ts
+    ts, free = spine["ts"][0], spine["outp"][0]
     for net in SHARED:
         cx = spine[net][0]
         box(top, "m4", cx - width(net) / 2, yq, cx + width(net) / 2, yi)
-        label(top, PORTS[""][net], "m4", cx, (yq + yi) / 2)
+    box(top, "m4", ts - TRACK / 2, below["I:ts"], ts + TRACK / 2, yi)
+    box(top, "m4", ts - TRACK / 2, yq, ts + TRACK / 2, below["Q:ts"])
+    box(top, "m4", free - TRACK / 2, below["Q:ts"], free + TRACK / 2, above["Q:ts"])
+    joins = {"vdd": [spine["vdd"][0]], "ibias": [spine["ibias"][0]], "I:ts": [ts], "Q:ts": [ts, free]}
+    for tracks, pins, places in ((below, up, joins), (above, down, {**joins, "Q:ts": [free]})):
+        for net, ty in tracks.items():
+            w = width(net)
+            for cx in places[net]:
+                vias(top, "via3", cx, ty, w, w)
+            xs = places[net] + [p[0] for p in pins if p[2] == net]
+            box(top, "m3", min(xs) - w / 2, ty - w / 2, max(xs) + w / 2, ty + w / 2)
+
+    # every port is labelled here
+    for net in SHARED:
+        label(top, PORTS[""][net], "m4", spine[net][0], yq + 1.0)
     for net in HALF_PORTS:
         cx, bottom = spine[net]
         label(top, PORTS["I"][net], "m4", cx, yi + bottom)
