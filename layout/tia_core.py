@@ -4,6 +4,8 @@ import pya
 
 # drawn units of cells/tia.sp and cells/tia_core.sp: w and l (um), fingers, and units (a side, a TIA or
 # in the bank); parallel units of one size are merged by LVS. A key names the first device of its size.
+# Keep the schematic's finger width: the kit's model gives a 20 um finger 23 mV more Vsg than two of
+# 10 um, which moved every mirror on the bank line.
 MOS = {
     "M1": (50, 0.4, 10, 4),
     "MT": (80, 1, 8, 4),

@@ -107,3 +107,10 @@ bench and corner named.
   port formula added (schematic, tt, the same 30 draws): 0.927 of vos_mv on average. Fix: a second
   operating point with 40 uA pushed from bbin to bbip gives A, and vos = vin + outd/A; in the same check
   it agreed with vos_mv within 9 uV in every sample (sigma 0.521 against 0.519 mV).
+- **Output common mode 0.47 V extracted against 0.28 V on the schematic** (core_offset, tt, nominal
+  sample), in a draw with the quieter TIA's sizes (its bank diode two 10u/1u units). Cause: the diode
+  was drawn as one 20 um finger; the kit's model gives it 0.608 V of gate voltage at 40 uA against
+  0.631 V for two 10 um fingers, so every mirror on the bank line ran about 5 % high and the PMOS
+  second-stage loads lifted the outputs. Fix: every drawn unit keeps the schematic's finger width, and
+  an odd count of tail units is drawn as twice as many half units of whole fingers; the draw then gave
+  0.277 V, as the schematic.
