@@ -82,7 +82,7 @@ def pair():
     dummy = ("p", "M1", "ts", "ts", "ts")
     n = MOS["M1"][3]
     rows = fold(centroid([("a", n), ("b", n)]), PAIR_ROWS)
-    return [[("ts", [dummy, *(("p", "M1", *side[u]) for u in units), dummy])] for units in rows]
+    return [[("ts", [dummy, *(("p", "M1", *side[u]) for u in members), dummy])] for members in rows]
 
 
 def feedback():
@@ -121,7 +121,7 @@ ROWS = [
 ]
 HALF_PORTS = ["bbp", "bbn", "outp", "outn"]
 SHARED = ["vdd", "vss", "ibias", "vcm", "tst"]
-BANK = ["ts"]
+BANK = ["ts"]      # each half's own, down to its tails in the bank
 PORTS = {"I": {"bbp": "bbip", "bbn": "bbin", "outp": "outip", "outn": "outin"},
          "Q": {"bbp": "bbqp", "bbn": "bbqn", "outp": "outqp", "outn": "outqn"},
          "": {"vdd": "vdd", "vss": "vss", "ibias": "vbias", "vcm": "vcm", "tst": "tst"}}
