@@ -84,6 +84,7 @@ The plots are drawn by docs/plots/make_plots.py from the rx and lo_mc records of
     make sim     # the whole receiver at the typical corner (signoff sim), its figures printed
     make test    # measurement tests, then `signoff run` on every configuration in signoff/, then the open list
     make layout  # tia_core's GDS (build/gds/tia_core.gds), drawn by layout/tia_core.py in KLayout
+    make layout-plot  # its picture, doc/plots/tia_core_layout.png
 
 `make test` is what CI runs (.ci/run installs the Python packages into .venv in the clone first). It fails
 on SIGNOFF FAIL or ERROR. The last line of `signoff run` decides: only **SIGNOFF PASS** is signed off;
