@@ -3,7 +3,7 @@
 * tia_offset: it is read from port voltages. No DC current enters the OTA gates, so
 * v(inp) = (R_F v(bbp) + R_B v(outn))/(R_F + R_B) and likewise v(inn), and the OTA's input
 * vin = v(inn) - v(inp) = (v(outd) - kf v(bbd))/(1 + kf), with kf = R_F/R_B, outd = outp - outn and
-* bbd = bbp - bbn. The OTA's DC gain (about 150 under R_F) leaves vin short of the offset by
+* bbd = bbp - bbn. The OTA's DC gain (about 160 under R_F) leaves vin short of the offset by
 * outd/A, so a second operating point with 40 uA pushed from bbin to bbip gives
 * A = d(outd)/d(-vin), and vos = vin + outd/A, signed as a source at the OTA's + input.
 * Loads: 0.53 pF on each output (next stage and the mux's off input).
@@ -27,8 +27,8 @@ alter iinj dc=40u
 op
 
 * kf of the kit's rppd at tt as drawn, from .op of the model: R_F two 1.65u x 19u pieces in
-* parallel, 1507.4 ohm; R_B 10u x 3.6u, 100.49 ohm (the schematic's one 3.3u piece gives 15.05)
-let kf = 15.00
+* parallel, 1507.4 ohm; R_B 10u x 2.1u, 61.54 ohm (the schematic's one 3.3u piece gives 24.58)
+let kf = 24.50
 let o0 = op1.v(oip) - op1.v(oin)
 let o1 = op2.v(oip) - op2.v(oin)
 let vin0 = (o0 - kf*(op1.v(bbip) - op1.v(bbin)))/(1 + kf)

@@ -7,21 +7,21 @@ import pya
 # Keep the schematic's finger width: the kit's model gives a 20 um finger 23 mV more Vsg than two of
 # 10 um, which moved every mirror on the bank line.
 MOS = {
-    "M1": (50, 0.4, 10, 4),
-    "MT": (80, 1, 8, 4),
-    "MB0": (10, 1, 1, 4),
-    "M3a": (16, 4, 4, 1),
-    "M3b": (3.2, 1, 1, 1),
-    "MNBp": (11, 1, 2, 1),
-    "MNB": (2, 4, 1, 1),
-    "M5": (60, 0.2, 12, 1),
-    "ML5": (260, 0.25, 52, 1),
+    "M1": (200, 0.2, 40, 10),
+    "MT": (40, 1, 4, 26),       # 13 of 80u/1u a TIA, halved: an odd count has no common centroid
+    "MB0": (10, 1, 1, 2),
+    "M3a": (13, 2, 2, 5),
+    "M3s": (1.6, 0.5, 1, 6),
+    "MNBp": (10, 1, 1, 1),
+    "MNB": (2.16, 2, 1, 1),
+    "M5": (120, 0.3, 20, 1),
+    "ML5": (90, 0.25, 18, 1),
     "M7": (20, 0.5, 4, 1),
-    "M9": (64, 1, 8, 1),
-    "M10": (3.2, 1, 1, 1),
+    "M9": (32, 1, 4, 1),
+    "M10": (1.6, 0.5, 1, 1),
     "MDT": (0.5, 4, 1, 1),
-    "MPU": (1, 1, 1, 1),
-    "MJ": (2, 0.13, 1, 1),
+    "MPU": (0.5, 1, 1, 1),
+    "MJ": (12, 0.13, 2, 1),
     "TN": (20, 0.13, 4, 1),
     "TP": (20, 0.13, 4, 1),
     "IN": (1, 0.13, 1, 1),
@@ -29,17 +29,17 @@ MOS = {
 }
 # w and l (um), pieces in parallel, segments in series
 RES = {
-    "RB": (10, 3.6, 1, 1),
+    "RB": (10, 2.1, 1, 1),
     "RF": (3.3, 19, 2, 1),
-    "RZ": (1, 9, 1, 1),
-    "RDG": (1, 7.6, 1, 1),
+    "RZ": (2, 4, 1, 1),
+    "RDG": (1, 3.7, 1, 1),
     "RS": (1, 154, 1, 8),
     "RIB": (1, 7.6, 1, 1),
 }
 # square side (um), and pieces in parallel: one MIM may hold at most 5625 um2 (MIM.g)
-CAP = {"CB": (81.6, 2), "CF": (40.8, 1), "CS": (14, 1), "CC": (12.7, 1), "CVB": (18.3, 1)}
+CAP = {"CB": (81.6, 2), "CF": (40.8, 1), "CS": (14, 1), "CC": (25.8, 1), "CVB": (18.3, 1)}
 # rows of the input pair's array
-PAIR_ROWS = 2
+PAIR_ROWS = 4
 
 
 def centroid(outer, centre=None):
@@ -104,7 +104,7 @@ ROWS = [
      ("s7", units("p", "M7", "vcmfb", "ocm", "s7")),
      ("s8", units("p", "M7", "d8", "vcm", "s8"))],
     [("vss", [*matched("n", "M3a", ("x1", "vnb", "vss"), ("x2", "vnb", "vss")),
-              *matched("n", "M3b", ("x1", "vcmfb", "vss"), ("x2", "vcmfb", "vss")),
+              *matched("n", "M3s", ("x1", "vcmfb", "vss"), ("x2", "vcmfb", "vss")),
               *units("n", "MNB", "vnb", "vnb", "vss"),
               *matched("n", "M5", ("outp", "x1", "vss"), ("outn", "x2", "vss")),
               *units("n", "M10", "vcmfb", "vcmfb", "vss"), *units("n", "M10", "d8", "d8", "vss"),
