@@ -135,11 +135,11 @@ bench and corner named.
   row ends. Fix: a tie strip along the top of every group of transistors (ntap1 on the well's net, ptap1
   on vss).
 - **core_offset read 7 % low from port voltages alone** (first sizes). Cause: the OTA's DC gain under
-  R_F was only 140 to 175, so its input stands short of the offset by outd/A. Checked on tia_offset's own deck with the
-  port formula added (schematic, tt, the same 30 draws): 0.927 of vos_mv on average. Fix: a second
-  operating point with 40 uA pushed from bbin to bbip gives A, and vos = vin + outd/A; in the same check
-  it agreed with vos_mv within 9 uV in every sample (sigma 0.521 against 0.519 mV), and within 7.4 uV
-  with the quieter TIA's final sizes (0.294 against 0.292 mV).
+  R_F was only 140 to 175, so its input stands short of the offset by outd/A. Checked on tia_offset's
+  own deck with the port formula added (schematic, tt, the same 30 draws): 0.927 of vos_mv on average.
+  Fix: a second operating point with 40 uA pushed from bbin to bbip gives A, and vos = vin + outd/A; in
+  the same check it agreed with vos_mv within 9 uV in every sample (sigma 0.521 against 0.519 mV), and
+  within 7.4 uV with the quieter TIA's final sizes (0.294 against 0.292 mV).
 - **Output common mode 0.47 V extracted against 0.28 V on the schematic** (core_offset, tt, nominal
   sample), in a draw with the quieter TIA's sizes (its bank diode two 10u/1u units). Cause: the diode
   was drawn as one 20 um finger; the kit's model gives it 0.608 V of gate voltage at 40 uA against
