@@ -133,7 +133,8 @@ bench and corner named.
   schematic's one.
 - **LU.a and LU.b, 34 and 12 points further than 20 um from a tie** (same check), with ties only at the
   row ends. Fix: tie strips below and above every group of transistors (ntap1 on the well's net, ptap1
-  on vss), joined at the group's left end; the one below came when a draw with 20 um fingers failed LU.a.
+  on vss), joined at the group's left end; the one below came when a draw with 20 um fingers failed
+  LU.a.
 - **core_offset read 7 % low from port voltages alone** (first sizes). Cause: the OTA's DC gain under
   R_F was only 140 to 175, so its input stands short of the offset by outd/A. Checked on tia_offset's
   own deck with the port formula added (schematic, tt, the same 30 draws): 0.927 of vos_mv on average.
