@@ -276,6 +276,8 @@ def cap(cell, size, top, bottom, x, y, up=False):
     bx, tx = x0 + 0.25 * side, x0 + 0.7 * side
     by = edge + sign * 0.35
     via(cell, "via4", bx, by)
+    # top plate: a TopMetal1 tab down to a Metal5 island; it starts 1 um inside the plate because the
+    # PCell's TopMetal1 ends inside the MIM edge at some sizes
     box(cell, "top1", tx - 1.0, edge - sign * 1.0, tx + 1.0, edge + sign * 3.0)
     box(cell, "m5", tx - 0.5, edge + sign * 1.3, tx + 0.5, edge + sign * 2.7)
     box(cell, "topvia1", tx - 0.21, edge + sign * 1.79, tx + 0.21, edge + sign * 2.21)
@@ -293,7 +295,7 @@ def draw(cell, item, x, y):
 
 
 def row(cell, groups, x, y):
-    """Places the groups left to right, each under its tie strip; gives the pins and the row's top edge."""
+    """Places the groups left to right, each between its tie strips; gives the pins and the top edge."""
     pins, top = [], y
     for tie, items in groups:
         start, high, extents = x, y, []
