@@ -135,6 +135,32 @@ bench and corner named.
   merges the fingers into the schematic's units and leaves out capacitors under 1 fF and floating metal:
   7.5 CPU-minutes with the same figures, tia_loop in 16 CPU-seconds.
 
+## tia_core layout
+
+- **Every cap_cmim top plate open in LVS** (signoff extract, first draw). Cause: the PCell's TopMetal1
+  plate ends 0.07 um inside the MIM edge at 14 um and 0.04 um outside it at 10 um, so a TopMetal1 tab
+  drawn from the MIM edge outwards missed some plates. Fix: the tab starts 1 um inside the plate.
+- **MIM.g on C_BB2** (signoff run signoff/tia_core.toml, drc): one 81.6 um square is 6659 um2, against
+  5625 um2 for one MIM. Fix: two 57.7 um squares in parallel on each OTA input, which LVS merges into the
+  schematic's one.
+- **LU.a and LU.b, 34 and 12 points further than 20 um from a tie** (same check), with ties only at the
+  row ends. Fix: tie strips below and above every group of transistors (ntap1 on the well's net, ptap1
+  on vss), joined at the group's left end; the one below came when a draw with 20 um fingers failed
+  LU.a.
+- **core_offset read 7 % low from port voltages alone** (first sizes). Cause: the OTA's DC gain under
+  R_F was only 140 to 175, so its input stands short of the offset by outd/A. Checked on tia_offset's
+  own deck with the port formula added (schematic, tt, the same 30 draws): 0.927 of vos_mv on average.
+  Fix: a second operating point with 40 uA pushed from bbin to bbip gives A, and vos = vin + outd/A; in
+  the same check it agreed with vos_mv within 9 uV in every sample (sigma 0.521 against 0.519 mV), and
+  within 7.4 uV with the quieter TIA's final sizes (0.294 against 0.292 mV).
+- **Output common mode 0.47 V extracted against 0.28 V on the schematic** (core_offset, tt, nominal
+  sample), in a draw with the quieter TIA's sizes (its bank diode two 10u/1u units). Cause: the diode
+  was drawn as one 20 um finger; the kit's model gives it 0.608 V of gate voltage at 40 uA against
+  0.631 V for two 10 um fingers, so every mirror on the bank line ran about 5 % high and the PMOS
+  second-stage loads lifted the outputs. Fix: every drawn unit keeps the schematic's finger width, and
+  an odd count of tail units is drawn as twice as many half units of whole fingers; the draw then gave
+  0.277 V, as the schematic.
+
 ## Planted faults
 
 - **The testbuf nulling resistors left out were not caught** (buf_loop, every corner, schematic): buf_pm
