@@ -2,7 +2,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test unit signoff pending cases crossings clean layout layout-plot
+.PHONY: all sim test unit signoff pending cases crossings clean layout extracted layout-plot
 
 all: test
 
@@ -14,7 +14,7 @@ unit:
 
 # Each configuration runs whole; a SIGNOFF FAIL or ERROR exits non-zero and fails the target after the
 # others have run, so one failure does not hide another.
-signoff: layout
+signoff: extracted
 	@status=0; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  $(SIGNOFF) run $$c || status=1; \
@@ -36,6 +36,13 @@ layout: build/gds/tia_core.gds
 
 build/gds/tia_core.gds: layout/tia_core.py
 	$(KLAYOUT_RUN) -r layout/tia_core.py
+
+# Magic's netlist from the sign-off's own extraction, reduced to the schematic's units for simulation.
+extracted: build/extracted/tia_core_reduced.spice
+
+build/extracted/tia_core_reduced.spice: build/gds/tia_core.gds cells/tia_core.sp cells/tia.sp layout/reduce.py
+	$(SIGNOFF) extract signoff/tia_core.toml tia_core -D reduced= --out build/signoff/extract
+	$(PYTHON) layout/reduce.py build/extracted/tia_core.spice cells/tia_core.sp $@
 
 layout-plot: build/gds/tia_core.gds
 	$(KLAYOUT_RUN) -r layout/plot.py

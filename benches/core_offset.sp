@@ -1,43 +1,42 @@
-* core_offset: input-referred offset of the I TIA of tia_core alone, tst on.
-* The extracted core is flat, so the noise gain cannot come from a split copy of the TIA as in
-* tia_offset: it is read from port voltages. No DC current enters the OTA gates, so
-* v(inp) = (R_F v(bbp) + R_B v(outn))/(R_F + R_B) and likewise v(inn), and the OTA's input
-* vin = v(inn) - v(inp) = (v(outd) - kf v(bbd))/(1 + kf), with kf = R_F/R_B, outd = outp - outn and
-* bbd = bbp - bbn. The OTA's DC gain (about 160 under R_F) leaves vin short of the offset by
-* outd/A, so a second operating point with 40 uA pushed from bbin to bbip gives
-* A = d(outd)/d(-vin), and vos = vin + outd/A, signed as a source at the OTA's + input.
-* Loads: 0.53 pF on each output (next stage and the mux's off input).
+Humiq core_offset: input-referred offset of the I TIA of tia_core alone, tst on
 
 Vsup vdd 0 {vdd}
 Rtst tst vdd 1k
-Iib ib 0 dc 40u
 Vcm vcms 0 dc 0.3
-Rcm vcms vcm 1k
-Iinj bbin bbip dc 0
 
+* cell under test: ib drawn by a 40 uA sink, VCM from 0.3 V through 1 kohm
+Iib ib 0 dc 40u
+Rcm vcms vcm 1k
 Xc bbip bbin bbqp bbqn oip oin oqp oqn ib vbias vcm tst vdd 0 tia_core
+* next stage and the mux's off input
 XL1 oip 0 cparasitic c=0.53p
 XL2 oin 0 cparasitic c=0.53p
 XL3 oqp 0 cparasitic c=0.53p
 XL4 oqn 0 cparasitic c=0.53p
 
+* Copy for the noise gain, its I TIA's + input opened inside the core (benches/opened.py): two
+* operating points, 0 and 1 mV in series with the gates.
+Iib2 ib2 0 dc 40u
+Rcm2 vcms vcm2 1k
+Xc2 bb2p bb2n bb2qp bb2qn o2p o2n o2qp o2qn ib2 vbias2 vcm2 tst vdd 0 in2p g2p tia_core_open
+Vgp g2p in2p dc 0
+XL5 o2p 0 cparasitic c=0.53p
+XL6 o2n 0 cparasitic c=0.53p
+XL7 o2qp 0 cparasitic c=0.53p
+XL8 o2qn 0 cparasitic c=0.53p
+
 .control
 op
-alter iinj dc=40u
+let vout = v(oip) - v(oin)
+let v0 = v(o2p) - v(o2n)
+alter vgp dc=1m
 op
-
-* kf of the kit's rppd at tt as drawn, from .op of the model: R_F two 1.65u x 19u pieces in
-* parallel, 1507.4 ohm; R_B 10u x 2.1u, 61.54 ohm (the schematic's one 3.3u piece gives 24.58)
-let kf = 24.50
-let o0 = op1.v(oip) - op1.v(oin)
-let o1 = op2.v(oip) - op2.v(oin)
-let vin0 = (o0 - kf*(op1.v(bbip) - op1.v(bbin)))/(1 + kf)
-let vin1 = (o1 - kf*(op2.v(bbip) - op2.v(bbin)))/(1 + kf)
-let gain = (o1 - o0)/(vin0 - vin1)
-let vos = 1000*(vin0 + o0/gain)
+let v1 = v(o2p) - v(o2n)
+let ng = (v1 - op1.v0)/1m
+let vos = 1000*op1.vout/ng
 let cm = (op1.v(oip) + op1.v(oin))/2
+echo "noise_gain = $&ng"
 echo "vos_mv = $&vos"
-echo "ota_gain = $&gain"
 echo "out_cm_v = $&cm"
 .endc
 .end
