@@ -1,11 +1,12 @@
 # Humiq: make sim runs the receiver at typical; make test runs the measurement tests and every sign-off
 # configuration, then prints what stays open. Only a last line of SIGNOFF PASS is signed off.
 
+SHELL   := /bin/bash
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test unit signoff pending cases crossings clean
+.PHONY: all sim test unit signoff pending cases crossings mismatch clean
 
 all: test
 
@@ -33,6 +34,45 @@ test: unit
 # The bad-record cases of tests/cases are generated; this writes them again.
 cases:
 	$(PYTHON) tests/cases/make_cases.py
+
+# Crossings of the locked corners, from crossings/humiq.toml, which CI never runs. Each block's shortest
+# benches run once at each crossing (no mismatch); the test buffer's at both ends of VDDIO too. A failing
+# bench does not stop the others; the target fails at the end.
+CROSSINGS := cold,fast_hot,slow_bcs,fast_wcs
+JOBS      ?= 2
+XSIM       = $(SIGNOFF) sim crossings/humiq.toml
+VDDIO_ENDS = --at vddio=3.0,3.6
+
+crossings:
+	@mkdir -p build/crossings; status=0; \
+	run() { out=build/crossings/$$1; shift; echo "== $$*"; \
+	  $(XSIM) "$$@" --corner $(CROSSINGS) --out $$out -j $(JOBS) 2>&1 | tee $$out.log; \
+	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; }; \
+	run lo_mc lo_mc --samples 0; \
+	run lo_skew lo_skew; \
+	run path_mc path_mc --samples 0; \
+	run tia_loop tia_loop; \
+	run tia_offset tia_offset --samples 0; \
+	run tia_recover tia_recover; \
+	run noise noise; \
+	run startup startup; \
+	run buf buf --samples 0 --at vin=0.1,0.6,vdd-0.1 $(VDDIO_ENDS); \
+	run buf_loop buf_loop $(VDDIO_ENDS); \
+	run buf_wake buf_wake $(VDDIO_ENDS); \
+	exit $$status
+
+# Mismatch at tt with more samples than the rows' 30, to check the sigmas that the imbalance goals rest
+# on; the 30-sample runs are made alike for the comparison. lo_mc takes about 35 s a sample.
+MISMATCH_BENCHES ?= lo_mc path_mc tia_offset
+MISMATCH_SAMPLES ?= 300 30
+
+mismatch:
+	@mkdir -p build/mismatch; status=0; \
+	for bench in $(MISMATCH_BENCHES); do for n in $(MISMATCH_SAMPLES); do \
+	  out=build/mismatch/$${bench}_$$n; echo "== $$bench, $$n samples at tt"; \
+	  $(SIGNOFF) sim signoff/humiq.toml $$bench --corner tt --samples $$n --out $$out -j $(JOBS) 2>&1 | tee $$out.log; \
+	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	done; done; exit $$status
 
 clean:
 	rm -rf build
