@@ -83,6 +83,8 @@ The plots are drawn by docs/plots/make_plots.py from the rx and lo_mc records of
 
     make sim     # the whole receiver at the typical corner (signoff sim), its figures printed
     make test    # measurement tests, then `signoff run` on every configuration in signoff/, then the open list
+    make crossings   # each block's shortest benches at the crossings of crossings/humiq.toml (not in CI)
+    make mismatch    # lo_mc, path_mc and tia_offset with 300 and 30 samples at tt (not in CI)
 
 `make test` is what CI runs (.ci/run installs the Python packages into .venv in the clone first). It fails
 on SIGNOFF FAIL or ERROR. The last line of `signoff run` decides: only **SIGNOFF PASS** is signed off;
@@ -106,7 +108,9 @@ SIGNOFF OPEN means that everything failing stands in signoff/pending, which `mak
 | measure/ | the Python that turns a deck's record into figures (rx, lo, loop, startup) |
 | tests/ | pytest tests of measure/ on synthetic records; tests/cases holds generated bad records |
 | signoff/ | humiq.toml (the configuration), humiq.limits.toml (the locked limits, an unchanged copy), pending |
+| crossings/ | humiq.toml: the receiver's configuration with the crossing corners added, run by `make crossings` only |
 | docs/ | review.md (the review table), failures.md (design failures, cause and fix) |
+| doc/ | crossings.md (the crossings and the 300-sample mismatch runs, with their figures) |
 
 ## CI time
 
