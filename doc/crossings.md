@@ -6,8 +6,8 @@ shortest benches run once at each of them. The mismatch sigmas that the imbalanc
 30 samples in sign-off, are checked here with 300 samples at tt.
 
 Every figure in this document comes from a simulation of the **schematic** in ngspice 45 with the kit's
-models. None comes from an extracted layout or from the model. The TIA is today's cells/tia.sp (the branch
-of this document, before the low-noise TIA).
+models. None comes from an extracted layout or from the model. The TIA is the one of the README's results,
+before its low-noise redesign.
 
 ## Crossing corners
 
@@ -72,13 +72,14 @@ nothing; the architecture sets most of them at tt, and those are given for compa
 | testbuf | error 2 us after waking, mV (buf_wake) | within +-5 (buf_wake) | 0.002 | 0.168 | 0.010 | 0.004 | met |
 | testbuf | VDDIO current while off, uA (buf_wake) | <= 1, budget | 0.0000003 | 0.0030 | 0.0002 | 0.0004 | within |
 
-Every locked row and every project row that these benches judge holds at every crossing. Two figures do not:
+Every row that these benches judge holds at every crossing, except the stretch row of the noise figure.
+Two figures miss:
 
 - The noise figure (a stretch row) is 13.3 to 15.5 dB against 8 dB, inside the range already listed in
   signoff/pending at the locked corners.
 - The test buffer's open-loop gain is 70.9 dB at fast_hot with VDDIO 3.0 V and the output near 0.1 V
-  (71.6 dB at 3.6 V), against its 72 dB budget. The budget is not a row; the error it leaves at that corner
-  is 0.25 mV, and the case stands in signoff/pending.
+  (71.6 dB at 3.6 V), against its 72 dB budget. The budget gates no row, and the buffer error at that corner
+  is 0.25 mV. The case stands in signoff/pending.
 
 The LO edges at cold and slow_bcs (39 and 42 ps) are as slow as at the locked slow corners, and the gap they
 leave stays within the 30 ps budget. The buffer's error row is judged with three sigma of offset; its
