@@ -85,6 +85,8 @@ The plots are drawn by docs/plots/make_plots.py from the rx and lo_mc records of
     make test    # measurement tests, then `signoff run` on every configuration in signoff/, then the open list
     make layout  # tia_core's GDS (build/gds/tia_core.gds), drawn by layout/tia_core.py in KLayout
     make layout-plot  # its picture, doc/plots/tia_core_layout.png
+    make crossings   # each block's shortest benches at the crossings of crossings/humiq.toml (not in CI)
+    make mismatch    # lo_mc, path_mc and tia_offset with 300 and 30 samples at tt (not in CI)
 
 `make test` is what CI runs (.ci/run installs the Python packages into .venv in the clone first). It fails
 on SIGNOFF FAIL or ERROR. The last line of `signoff run` decides: only **SIGNOFF PASS** is signed off;
@@ -110,7 +112,10 @@ SIGNOFF OPEN means that everything failing stands in signoff/pending, which `mak
 | tests/ | pytest tests of measure/ on synthetic records; tests/cases holds generated bad records |
 | layout/ | tia_core.py (the drawn core, from the kit's PCells), plot.py (its picture, doc/plots/tia_core_layout.png) |
 | signoff/ | humiq.toml (the configuration), tia_core.toml (the drawn core alone: DRC, LVS, core_offset), the locked limits (unchanged copies), pending |
+| signoff/ | humiq.toml (the configuration), humiq.limits.toml (the locked limits, an unchanged copy), pending |
+| crossings/ | humiq.toml: the receiver's configuration with the crossing corners added, run by `make crossings` only |
 | docs/ | review.md (the review table), failures.md (design failures, cause and fix) |
+| doc/ | crossings.md (the crossings and the 300-sample mismatch runs, with their figures) |
 
 ## CI time
 
