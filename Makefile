@@ -60,7 +60,7 @@ JOBS      ?= 2
 XSIM       = $(SIGNOFF) sim crossings/humiq.toml
 VDDIO_ENDS = --at vddio=3.0,3.6
 
-crossings:
+crossings: extracted
 	@mkdir -p build/crossings; status=0; \
 	run() { out=build/crossings/$$1; shift; echo "== $$*"; \
 	  $(XSIM) "$$@" --corner $(CROSSINGS) --out $$out -j $(JOBS) 2>&1 | tee $$out.log; \
@@ -83,13 +83,17 @@ crossings:
 MISMATCH_BENCHES ?= lo_mc path_mc tia_offset
 MISMATCH_SAMPLES ?= 300 30
 
-mismatch:
+mismatch: extracted
 	@mkdir -p build/mismatch; status=0; \
 	for bench in $(MISMATCH_BENCHES); do for n in $(MISMATCH_SAMPLES); do \
 	  out=build/mismatch/$${bench}_$$n; echo "== $$bench, $$n samples at tt"; \
 	  $(SIGNOFF) sim signoff/humiq.toml $$bench --corner tt --samples $$n --out $$out -j $(JOBS) 2>&1 | tee $$out.log; \
 	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
 	done; done; exit $$status
+
+# The noise shares of the schematic's devices, which the extracted core no longer names.
+noise-split:
+	$(SIGNOFF) sim crossings/humiq.toml noise_split --corner tt,slow,cold,fast --schematic --out build/noise_split
 
 clean:
 	rm -rf build
