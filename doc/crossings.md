@@ -74,7 +74,7 @@ nothing; the architecture sets most of them at tt, and those are given for compa
 | bias | start-up after VDD settles, 0.1 us ramp, us (startup) | <= 2 (bias_startup) | 0.325 | no value | 0.298 | 0.204 | fails at fast_hot |
 | bias | the same, 100 us ramp, us (startup) | <= 2 (bias_startup) | 0 | no value | 0 | 0 | fails at fast_hot |
 | bias | TIA bank current, uA (startup) | none | 21.7 | 48.1 | 38.9 | 35.2 | |
-| tmux, testbuf | buffer error of the nominal circuit, worst of 3 inputs and 2 VDDIO, mV (buf) | within +-5 (buffer_error, with 3 sigma) | 0.003 | 0.253 | 0.014 | 0.005 | met without mismatch |
+| tmux, testbuf | buffer error of the nominal circuit, worst of 3 inputs and 2 VDDIO, mV (buf) | within +-5 (buffer_error, with 3 sigma) | 0.003 | 0.253 | 0.014 | 0.005 | met (with 3 sigma below) |
 | testbuf | loop phase margin, deg (buf_loop) | >= 45 (buf_pm) | 66.6 | 67.1 | 64.2 | 75.1 | met |
 | testbuf | open-loop gain into 10 kohm, output near 0.1 V or VDD - 0.1 V, dB (buf_loop) | >= 72, budget | 105.6 | 70.9 | 93.2 | 104.6 | missed at fast_hot |
 | testbuf | error 2 us after waking, mV (buf_wake) | within +-5 (buf_wake) | 0.002 | 0.168 | 0.010 | 0.004 | met |
@@ -91,13 +91,13 @@ The low-noise TIA fails at fast_hot, and every other row holds at every crossing
   0.12 us, start-up 0.15 us). cells/tia.sp is not changed here; the case stands in signoff/pending.
 - **Noise figure** (a stretch row, gates nothing): 9.39 dB at fast_hot and 8.59 dB at slow_bcs against
   8 dB; 7.77 at cold and 6.94 at fast_wcs.
-- **Test buffer open-loop gain** (a budget): the buffer's open-loop gain is 70.9 dB at fast_hot with VDDIO 3.0 V and the output near 0.1 V
-  (71.6 dB at 3.6 V), against its 72 dB budget. The budget gates no row, and the buffer error at that corner
-  is 0.25 mV. The case stands in signoff/pending.
+- **Test buffer open-loop gain** (a budget): 70.9 dB at fast_hot with VDDIO 3.0 V and the output near
+  0.1 V (71.6 dB at 3.6 V), against 72 dB. The budget gates no row, and the buffer error at that corner is
+  0.25 mV. The case stands in signoff/pending.
 
 The LO edges at cold and slow_bcs (39 and 42 ps) are as slow as at the locked slow corners, and the gap they
 leave stays within the 30 ps budget. The buffer error row itself, with its 30 samples at every crossing,
-both VDDIO and its three inputs (buffer row run), is met: the worst mean plus three sigma is 1.44 mV, at
+both VDDIO and its three inputs (the buffer row's run), is met: the worst mean plus three sigma is 1.44 mV, at
 fast_hot with VDDIO 3.0 V and vin 0.1 V, against 5 mV.
 
 ## Mismatch at tt, 300 samples against 30
@@ -110,15 +110,16 @@ fast_hot with VDDIO 3.0 V and vin 0.1 V, against 5 mV.
 | path phase, deg (path_mc) | <= 0.471 (path_phase_sigma) | 0.0894 | 0.110 | +22.8 % |
 | TIA offset, mV (tia_offset) | <= 2 (tia_offset_sigma) | 0.292 | 0.287 | -1.8 % |
 
-Every sigma meets its row with 300 samples, with at least 2.8 times margin. A sigma from 30 samples has a
-standard error of about 13 %, and one from 300 about 4 %. Only the path phase moves by more than that: the
-30 samples read it 23 % low (1.7 standard errors), and the 300-sample figure is the one to budget with.
-The lo_mc runs with 30 samples give the sign-off run's sigmas again, and the first 30 of the 300 LO samples
-give exactly the 30-sample run's. The largest TIA offset of the 300 samples is 0.84 mV (2.9 sigma).
+Every sigma meets its row with 300 samples, the LO gain error with the least margin (0.059 against
+0.1 dB). A sigma from 30 samples has a standard error of about 13 %, and one from 300 about 4 %. Only the
+path phase moves by more than that: the 30 samples read it 23 % low (1.7 standard errors), and the
+300-sample figure is the one to budget with. The lo_mc run with 30 samples gives the sign-off run's sigmas
+again, and the first 30 of the 300 LO samples give exactly its figures. Over the 300 LO samples the least
+gap through 0.7 V is 2.88 ps (9.38 ps nominal), so no sample overlaps, and the slowest edge is 30.6 ps.
+The largest TIA offset of the 300 samples is 0.84 mV (2.9 sigma).
 
 Before the low-noise TIA, the same commands (00:30 to 00:36) gave 0.0195 and 0.0192 dB for the path gain,
-0.114 and 0.122 deg for the path phase, and 0.519 and 0.572 mV for the TIA offset (30 and 300 samples). Over the 300 LO samples the least gap through 0.7 V is 2.88 ps
-(9.38 ps nominal), so no sample overlaps, and the slowest edge is 30.6 ps.
+0.114 and 0.122 deg for the path phase, and 0.519 and 0.572 mV for the TIA offset (30 and 300 samples).
 
 ## Imbalance goals
 
