@@ -88,7 +88,11 @@ The low-noise TIA fails at fast_hot, and every other row holds at every crossing
   find a dead operating point (tia_recover and bias_startup have no value), and the path gain falls to
   19.5 dB. The bias block itself is healthy there (48.1 uA to the bank). The TIA before the low-noise change
   held 0.285 V and every row at this corner (path gain 23.9 dB, margins 81.5 and 74.4 deg, recovery
-  0.12 us, start-up 0.15 us). cells/tia.sp is not changed here; the case stands in signoff/pending.
+  0.12 us, start-up 0.15 us). The operating point of the tia_offset deck at fast_hot (the same run's
+  deck, with the inner nodes printed) shows the cause: the tail node sits at 0.44 V, the first-stage
+  outputs x1 and x2 at 0.35 V, so the input pair has 0.09 V across it and is in triode, while the CMFB
+  gate vcmfb is at 0.70 V and can pull no further. cells/tia.sp is not changed here; the case stands in
+  signoff/pending.
 - **Noise figure** (a stretch row, gates nothing): 9.39 dB at fast_hot and 8.59 dB at slow_bcs against
   8 dB; 7.77 at cold and 6.94 at fast_wcs.
 - **Test buffer open-loop gain** (a budget): 70.9 dB at fast_hot with VDDIO 3.0 V and the output near
