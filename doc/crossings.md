@@ -7,7 +7,7 @@ shortest benches run once at each of them. The mismatch sigmas that the imbalanc
 
 Every figure in this document comes from a simulation of the **schematic** in ngspice 45 with the kit's
 models. None comes from an extracted layout or from the model. The TIA is the low-noise one (pair of ten
-200u/0.2u units a side, 1.92 mA tail, R_B 61.5 ohm) for every bench that holds it; the other benches do not
+200u/0.2u units a side, 1.92 mA tail at tt, R_B 61.5 ohm) for every bench that holds it; the other benches do not
 contain the TIA.
 
 ## Crossing corners
