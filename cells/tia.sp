@@ -43,9 +43,12 @@ XMTl ts ibias vdd vdd sg13_lv_pmos w=80u l=1u ng=8
 XMTm ts ibias vdd vdd sg13_lv_pmos w=80u l=1u ng=8
 
 * first-stage loads
-* Fixed 5 x 13u/2u (0.62 mA a side) and CMFB-steered 6 x 1.6u/0.5u (0.35 mA), Vdsat 0.2 to
-* 0.33 V: load gm 5.5 mS against the pair's 20.9 mS, 7 % of the output noise (noise, tt). The
+* Fixed 5 x 13u/2u (0.62 mA a side) and CMFB-steered 6 x 3.2u/0.5u (0.35 mA), Vdsat 0.16 to
+* 0.33 V: load gm 6.2 mS against the pair's 20.9 mS, 7 % of the output noise (noise, tt). The
 * steered units are short so that the vcmfb node's pole stays far above the CM crossover.
+* Keep the steered units and their diode at 3.2u: M7 stays saturated only while vcmfb is below
+* ocm + |Vtp|. At fast_hot (ff, 1.08 V, 85 C) each unit sinks 87 uA, which took vcmfb to 0.70 V
+* at 1.6u; M7 went into triode and the outputs settled at 0.11 V. At 3.2u vcmfb is 0.54 V there.
 XM3a x1 vnb vss vss sg13_lv_nmos w=13u l=2u ng=2
 XM3b x1 vnb vss vss sg13_lv_nmos w=13u l=2u ng=2
 XM3c x1 vnb vss vss sg13_lv_nmos w=13u l=2u ng=2
@@ -56,28 +59,29 @@ XM4b x2 vnb vss vss sg13_lv_nmos w=13u l=2u ng=2
 XM4c x2 vnb vss vss sg13_lv_nmos w=13u l=2u ng=2
 XM4d x2 vnb vss vss sg13_lv_nmos w=13u l=2u ng=2
 XM4e x2 vnb vss vss sg13_lv_nmos w=13u l=2u ng=2
-XM3sa x1 vcmfb vss vss sg13_lv_nmos w=1.6u l=0.5u ng=1
-XM3sb x1 vcmfb vss vss sg13_lv_nmos w=1.6u l=0.5u ng=1
-XM3sc x1 vcmfb vss vss sg13_lv_nmos w=1.6u l=0.5u ng=1
-XM3sd x1 vcmfb vss vss sg13_lv_nmos w=1.6u l=0.5u ng=1
-XM3se x1 vcmfb vss vss sg13_lv_nmos w=1.6u l=0.5u ng=1
-XM3sf x1 vcmfb vss vss sg13_lv_nmos w=1.6u l=0.5u ng=1
-XM4sa x2 vcmfb vss vss sg13_lv_nmos w=1.6u l=0.5u ng=1
-XM4sb x2 vcmfb vss vss sg13_lv_nmos w=1.6u l=0.5u ng=1
-XM4sc x2 vcmfb vss vss sg13_lv_nmos w=1.6u l=0.5u ng=1
-XM4sd x2 vcmfb vss vss sg13_lv_nmos w=1.6u l=0.5u ng=1
-XM4se x2 vcmfb vss vss sg13_lv_nmos w=1.6u l=0.5u ng=1
-XM4sf x2 vcmfb vss vss sg13_lv_nmos w=1.6u l=0.5u ng=1
+XM3sa x1 vcmfb vss vss sg13_lv_nmos w=3.2u l=0.5u ng=2
+XM3sb x1 vcmfb vss vss sg13_lv_nmos w=3.2u l=0.5u ng=2
+XM3sc x1 vcmfb vss vss sg13_lv_nmos w=3.2u l=0.5u ng=2
+XM3sd x1 vcmfb vss vss sg13_lv_nmos w=3.2u l=0.5u ng=2
+XM3se x1 vcmfb vss vss sg13_lv_nmos w=3.2u l=0.5u ng=2
+XM3sf x1 vcmfb vss vss sg13_lv_nmos w=3.2u l=0.5u ng=2
+XM4sa x2 vcmfb vss vss sg13_lv_nmos w=3.2u l=0.5u ng=2
+XM4sb x2 vcmfb vss vss sg13_lv_nmos w=3.2u l=0.5u ng=2
+XM4sc x2 vcmfb vss vss sg13_lv_nmos w=3.2u l=0.5u ng=2
+XM4sd x2 vcmfb vss vss sg13_lv_nmos w=3.2u l=0.5u ng=2
+XM4se x2 vcmfb vss vss sg13_lv_nmos w=3.2u l=0.5u ng=2
+XM4sf x2 vcmfb vss vss sg13_lv_nmos w=3.2u l=0.5u ng=2
 
 * load reference
-* 10u/1u from the bank line into the diode; its width centres the output CM: 18 mV below VCM
-* at tt, 37 mV below at slow, 33 mV above at cold (noise).
+* 10u/1u from the bank line into the diode; its width centres the output CM: 10 mV below VCM
+* at tt, 23 mV below at slow, 33 mV above at cold, 91 mV below at fast_hot (noise).
 XMNBp vnb ibias vdd vdd sg13_lv_pmos w=10u l=1u ng=1
 XMNB vnb vnb vss vss sg13_lv_nmos w=2.16u l=2u ng=1
 
 * second stage
 * 0.51 mA, gm 7.9 mS at tt. 120u/0.3u sets x1 at 0.36 to 0.42 V over the corners: the pair
-* keeps 0.28 V of Vsd and the loads stay saturated. The PMOS loads use L = 0.25u to keep the
+* keeps 0.28 V of Vsd and the loads stay saturated. At fast_hot x1 is 0.33 V and the fixed
+* loads are just out of saturation (noise). The PMOS loads use L = 0.25u to keep the
 * bank line's gate area small.
 XM5 op x1 vss vss sg13_lv_nmos w=120u l=0.3u ng=20
 XM6 on x2 vss vss sg13_lv_nmos w=120u l=0.3u ng=20
@@ -85,7 +89,8 @@ XML5 op ibias vdd vdd sg13_lv_pmos w=90u l=0.25u ng=18
 XML6 on ibias vdd vdd sg13_lv_pmos w=90u l=0.25u ng=18
 
 * miller compensation
-* Cc 1.0 pF holds the loop gain at 10 MHz in receive loading at 6.9 (slow) to 10.7 (fast);
+* Cc 1.0 pF holds the loop gain at 10 MHz in receive loading at 7.1 (slow) to 10.8 (fast), 6.0
+* at fast_hot;
 * Rz 550 ohm: DM margin 63 deg or more in the three loadings (tia_loop).
 XCC1 x1 z1 cap_cmim w=25.8u l=25.8u
 XRZ1 z1 op vss rppd w=2u l=4u
@@ -94,15 +99,15 @@ XRZ2 z2 on vss rppd w=2u l=4u
 
 * cmfb amplifier
 * PMOS pair 20u/0.5u in own wells, 58 uA tails at tt with 1 kohm between them; M7 feeds the
-* vcmfb diode, 6:1 to each side's steered loads; M8 feeds a matching dummy. CM margin 67 deg or
+* vcmfb diode, 6:1 to each side's steered loads; M8 feeds a matching dummy. CM margin 63 deg or
 * more in the three loadings (tia_loop).
 XM7 vcmfb ocm s7 s7 sg13_lv_pmos w=20u l=0.5u ng=4
 XM8 d8 vcm s8 s8 sg13_lv_pmos w=20u l=0.5u ng=4
 XM9a s7 ibias vdd vdd sg13_lv_pmos w=32u l=1u ng=4
 XM9b s8 ibias vdd vdd sg13_lv_pmos w=32u l=1u ng=4
 XRDG s7 s8 vss rppd w=1u l=3.7u
-XM10 vcmfb vcmfb vss vss sg13_lv_nmos w=1.6u l=0.5u ng=1
-XM11 d8 d8 vss vss sg13_lv_nmos w=1.6u l=0.5u ng=1
+XM10 vcmfb vcmfb vss vss sg13_lv_nmos w=3.2u l=0.5u ng=2
+XM11 d8 d8 vss vss sg13_lv_nmos w=3.2u l=0.5u ng=2
 
 * common-mode recovery
 * With both outputs near VDD, R_F lifts the OTA inputs and the pair turns off: a second stable

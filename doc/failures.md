@@ -112,6 +112,22 @@ bench and corner named.
   the short wide pair that sets the noise has a low output resistance, and R_F loads the second stage.
   A 240u/0.6u second stage gave only 51.6 dB at tt, dropped x1 to 0.31 V and cost 5 deg of DM margin.
   Fix: none inside the plan; 60 dB needs cascoded first-stage devices, a change of topology.
+- **Output common mode 0.113 V at the crossing fast_hot** (ff, 1.08 V, 85 C, passives bcs; tia_offset,
+  schematic), outside the 0.15 to 0.45 V window, with the low-noise TIA: tia_loop found 0.42 of loop gain at
+  1 kHz, tia_recover and startup gave no figure, path gain fell to 19.5 dB (path_mc) and the offset bench's
+  noise gain to 6.1. Cause: the CMFB ran out of range. The operating point of the noise deck at fast_hot
+  against tt shows the hot bank current giving the pair 1.26 mA a side (0.96 mA at tt) against 0.74 mA of
+  fixed loads, which sit at the edge of saturation with x1 near 0.35 V. Each 1.6u/0.5u steered unit then had
+  to sink 87 uA (57 uA at tt), which took vcmfb to 0.70 V, above ocm + |Vtp| of M7. M7 went into triode
+  (Vds 0.09 V) and the CM loop lost its gain, so the outputs fell until M5 entered triode at 0.11 V, and R_F
+  took the OTA inputs down with them, leaving the pair 0.09 V of Vsd against 0.15 V of Vdsat. Fix: the
+  steered units and their diodes at 3.2u/0.5u, two 1.6u fingers each, so that the unit counts and the
+  arrays stay as drawn. vcmfb is 0.54 V and the outputs 0.263 V at fast_hot. Every crossing gives its
+  figures again (path gain 25.8 dB and noise gain 13.8 at fast_hot). The cost is 0.02 dB of noise at tt
+  (7.68 dB; loads 7.3 % of the output noise against 6.8 %) and 4 deg of CM margin at cold (63 deg). Two
+  other fixes were tried. A 1.95u load-reference diode also held fast_hot (0.276 V), but it lifted the CM
+  to 0.342 V at tt and cost 0.15 dB of noise at slow. Steered units at 2.4u left 5.4 of loop gain at
+  10 MHz at fast_hot, against 6.0 at 3.2u.
 
 ## The whole receiver
 
