@@ -124,10 +124,12 @@ bench and corner named.
   steered units and their diodes at 3.2u/0.5u, two 1.6u fingers each, so that the unit counts and the
   arrays stay as drawn. vcmfb is 0.54 V and the outputs 0.263 V at fast_hot. Every crossing gives its
   figures again (path gain 25.8 dB and noise gain 13.8 at fast_hot). The cost is 0.02 dB of noise at tt
-  (7.68 dB; loads 7.3 % of the output noise against 6.8 %) and 4 deg of CM margin at cold (63 deg). Two
-  other fixes were tried. A 1.95u load-reference diode also held fast_hot (0.276 V), but it lifted the CM
-  to 0.342 V at tt and cost 0.15 dB of noise at slow. Steered units at 2.4u left 5.4 of loop gain at
-  10 MHz at fast_hot, against 6.0 at 3.2u.
+  (7.68 dB; loads 7.3 % of the output noise against 6.8 %) and 4 deg of CM margin at cold (63 deg). On
+  the extracted core the CM margin at cold fell from 55.7 to 53.6 deg (tia_loop). Three other fixes were
+  tried. A 1.95u load-reference diode also held fast_hot (0.276 V), but it lifted the CM to 0.342 V at tt
+  and cost 0.15 dB of noise at slow. Steered units at 2.4u/0.5u left 5.4 of loop gain at 10 MHz at
+  fast_hot, against 6.0 at 3.2u. At 2.56u/0.4u the CM margin at cold was 67 deg, but the loop gain at
+  fast_hot was 5.8 and the noise 7.70 dB at tt.
 
 ## The whole receiver
 
