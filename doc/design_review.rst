@@ -89,9 +89,11 @@ each with the run that made it.
    * - D2
      - with tst closed and a low-gain OTA the offset reads low
      - serious
-     - removed with D1: the OTA keeps a DC gain above 60 dB
-     - tia_offset and core_offset divide by the noise gain found in the same run; tia_pm_dm in tst
-       loading
+     - removed with D1, which keeps the loop integrating; the DC gain came out at 50 to 53 dB, not the
+       60 dB planned (signoff/pending, tia_dc_gain_budget), so the offset is never read against a
+       computed gain
+     - tia_offset and core_offset open the OTA's + input inside the core and divide by the noise gain
+       found in the same run; tia_pm_dm in tst loading
    * - D3
      - CI no longer fitted its CPU budget
      - serious
@@ -107,7 +109,8 @@ each with the run that made it.
      - a slip patched into cells/tia.sp no longer reaches the rows once the core is drawn
      - minor
      - circuit faults go into blocks that stay schematic
-     - the [[fault]] entry on testbuf, caught by buf_pm
+     - the [[fault]] on testbuf (Miller capacitors ten times too small), caught by buf_pm in about a
+       minute
    * - D6
      - a wrong parking rail breaks the off current or the mux
      - minor

@@ -142,8 +142,8 @@ def main(argv=None):
         text = fh.read()
     lines = logical_lines(text)
     start = next((i for i, ln in enumerate(lines) if ln.lower().startswith(".subckt tia_core ")), None)
-    end = next((i for i, ln in enumerate(lines) if ln.lower().startswith(".ends")), None)
-    if start is None or end is None or end < start:
+    end = next((i for i, ln in enumerate(lines) if start is not None and i > start and ln.lower().startswith(".ends")), None)
+    if start is None or end is None:
         raise DeckError(f"{args.extracted} holds no whole subcircuit tia_core")
     body, kept, dropped = prune(merge(lines[start + 1:end], units))
     print(f"reduce: {kept * 1e15:.0f} fF of wiring kept, {dropped * 1e15:.0f} fF left out")
@@ -156,5 +156,5 @@ if __name__ == "__main__":
     try:
         main()
     except (DeckError, OSError) as err:
-        print(f"units: {err}", flush=True)
+        print(f"reduce: {err}", flush=True)
         sys.exit(2)

@@ -1,0 +1,102 @@
+"""benches/opened.py and layout/reduce.py on small netlists with known answers."""
+
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "layout"))
+
+from netlist import DeckError, flatten, subcircuits  # noqa: E402
+from opened import opened_core  # noqa: E402
+from reduce import merge, prune  # noqa: E402
+
+SCHEMATIC = """
+.subckt ota inp inn op vdd vss
+XM5 op x1 vss vss sg13_lv_nmos w=10u l=0.3u ng=2
+XM1 x1 inp ts ts sg13_lv_pmos w=20u l=0.2u ng=4
+XM2 x2 inn ts ts sg13_lv_pmos w=20u l=0.2u ng=4
+.ends ota
+.subckt tia_core bbp outip vdd vss
+Xo inp inn outip vdd vss ota
+XRF inn outip vss rppd w=3u l=19u
+XRB bbp inp vss rppd w=10u l=2u
+XRS1 outip mid vss rppd w=1u l=77u
+XRS2 mid ocm vss rppd w=1u l=77u
+.ends tia_core
+"""
+
+
+def flat_lines(text):
+    return [" ".join(w) for w in flatten(subcircuits(text), "tia_core")]
+
+
+def test_flatten_names_inner_nets_as_the_extraction():
+    lines = flat_lines(SCHEMATIC)
+    assert "X_xo_xm5 outip xo_x1 vss vss sg13_lv_nmos w=10u l=0.3u ng=2" in lines
+    assert any(line.startswith("X_xo_xm1 xo_x1 inp xo_ts xo_ts ") for line in lines)
+
+
+def test_flatten_refuses_a_wrong_node_count():
+    with pytest.raises(DeckError, match="gives 4 nodes"):
+        flatten(subcircuits(SCHEMATIC.replace("Xo inp inn outip vdd vss ota", "Xo inp inn outip vdd ota")),
+                "tia_core")
+
+
+def core(text):
+    return {line.split()[0]: line.split()[1:] for line in text.splitlines()[1:-1]}
+
+
+def test_output_opened_between_the_ota_and_the_whole_feedback_network():
+    # the I TIA's nets carry the prefix xi_ in the core; the sense resistor runs in two segments
+    text = SCHEMATIC.replace("Xo inp inn outip", "Xo xi_inp xi_inn outip").replace("XRF inn", "XRF xi_inn")
+    text = text.replace("XRB bbp inp", "XRB bbp xi_inp").replace("mid ocm", "mid xi_ocm")
+    devices = core(opened_core(text, ["outip"], []))
+    assert devices["X_xo_xm5"][0] == "outip_ota"
+    assert devices["X_xrf"][1] == "outip"
+    assert devices["X_xrs1"][0] == "outip"
+    assert opened_core(text, ["outip"], []).splitlines()[0].endswith("outip_ota")
+
+
+def test_gate_opened_at_the_pair_alone():
+    devices = core(opened_core(SCHEMATIC, [], ["inp"]))
+    assert devices["X_xo_xm1"][1] == "inp_ota"
+    assert devices["X_xrb"][1] == "inp"
+    with pytest.raises(DeckError, match="no transistor"):
+        opened_core(SCHEMATIC, [], ["bbp"])
+
+
+UNITS = {
+    ("sg13_lv_pmos", 200, "g", "vdd", frozenset(("d", "vdd"))): [
+        (["d", "g", "vdd", "vdd"], {"w": "10u", "l": "0.2u", "ng": "2"}),
+        (["d", "g", "vdd", "vdd"], {"w": "10u", "l": "0.2u", "ng": "2"}),
+    ],
+}
+FINGER = "sg13_lv_pmos ad=1p pd=2u as=3p ps=4u w=5u l=0.2u"
+
+
+def test_fingers_go_back_into_the_schematic_units_with_their_areas():
+    # four 5u fingers, one drawn with drain and source swapped
+    fingers = [f"X{i} d g vdd vdd {FINGER}" for i in range(3)] + [f"X3 vdd g d vdd {FINGER}"]
+    out = merge(fingers + ["Cw0 d g 2e-15"], UNITS)
+    units = [line for line in out if line.startswith("X_u")]
+    assert len(units) == 2
+    assert all(" w=10u l=0.2u ng=2 " in u for u in units)
+    # ad: 3 fingers of 1p and the swapped one's 3p, split in two
+    assert all("ad=3p" in u and "as=5p" in u for u in units)
+    assert "Cw0 d g 2e-15" in out
+
+
+def test_a_drawn_width_unlike_the_schematic_fails():
+    with pytest.raises(DeckError, match="drawn against"):
+        merge([f"X0 d g vdd vdd {FINGER}"], UNITS)
+
+
+def test_prune_drops_floating_metal_and_small_coupling():
+    lines = ["X0 a b vss rppd w=1u l=2u", "Cw0 a b 5e-15", "Cw1 a b 5e-16", "Cw2 a net_9 4e-15",
+             "Rfloat0 net_9 0 1e15"]
+    out, kept, dropped = prune(lines)
+    assert out == ["X0 a b vss rppd w=1u l=2u", "Cw0 a b 5e-15"]
+    assert kept == pytest.approx(5e-15) and dropped == pytest.approx(4.5e-15)

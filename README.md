@@ -34,59 +34,79 @@ outputs and bias nodes through an on-chip test multiplexer and a buffer on the 3
 
 ## Results
 
-All figures below come from simulations of the **schematic** (no block is drawn yet) in ngspice 45 with
-the kit's models, made by `signoff run signoff/humiq.toml` (the whole sign-off: typical, slow, cold and fast
-corners, 30 fixed-seed mismatch samples where the row asks for them), as `make test` ran it through .ci/run
-in a fresh clone on 2026-12-21; its verdict was SIGNOFF OPEN, every failing row standing in signoff/pending. "Worst" is the worst value over the
-row's corners, with the corner in brackets. Nothing here comes from the model or an extracted layout. The
-specification judges the TIAs extracted; until tia_core is drawn (signoff/pending) its rows stand on the
-schematic.
+The figures below come from `signoff run signoff/humiq.toml` and `signoff run signoff/tia_core.toml`, as
+`make test` ran them through .ci/run in a fresh clone with an empty HOME on 2026-12-22 (01:27 to 01:44
+UTC): typical, slow, cold and fast corners, 30 fixed-seed mismatch samples where a row asks for them, in
+ngspice 45 with the kit's models. tia_core is its drawn layout, extracted by Magic and reduced to the
+schematic's unit devices (layout/reduce.py); every other block is its schematic, with the estimated wire
+loads of top/rx_top.sp. The receiver's verdict was SIGNOFF OPEN, the six open rows being the model and the
+sequencer, which are not built (signoff/pending); tia_core's was SIGNOFF PASS. "Worst" is the worst value
+over the row's corners, with the corner in brackets. Nothing here comes from the model.
 
-| row of the specification | limit | worst (where) | status |
-|---|---|---|---|
-| conversion gain, available source voltage to differential I output | >= 15 dB | 20.16 dB (slow); 20.81 dB at tt | met, schematic |
-| S11 against 100 ohm, from incident and reflected waves | <= -8 dB | -11.49 dB (slow); -19.30 dB at tt | met, schematic |
-| TIA input-referred offset sigma at 27 C | <= 2 mV | 0.52 mV (tt, 30 samples) | met, schematic |
-| I/Q gain imbalance, worst corner + 3 sigma of LO and path mismatch | <= 0.3 dB | 0.194 dB (goal iq_gain_imbalance_db) | met, schematic |
-| I/Q phase imbalance, same basis | <= 2 deg | 1.06 deg (goal iq_phase_imbalance_deg) | met, schematic |
-| buffer error with three sigma of offset, 0.1 V to VDD - 0.1 V | <= 5 mV | 1.18 mV (slow, vin 0.1 V) | met, schematic |
-| power at typical, receiving, buffer off | <= 20 mW | 14.33 mW | met, schematic |
-| wanted over image sideband of I + jQ, whole receiver | >= 20 dB | 78.9 dB (slow); 81.6 dB at tt | met, schematic |
-| TIA loop phase margin, differential / common mode, three loadings | >= 45 deg | 75.6 / 74.2 deg (cold) | met, schematic |
-| test buffer loop phase margin into 20 pF and 10 kohm | >= 45 deg | 66.6 deg (cold) | met, schematic |
-| bias start-up after the supply settles, 0.1 and 100 us ramps | <= 2 us | 0.20 us (slow, 0.1 us ramp) | met, schematic |
-| model gain against the transistors | <= 0.5 dB | not built | open (signoff/pending) |
-| sequencer bench, reset test, slack, routing | 0 failures, 0 unknowns, >= 0 ns, 0 violations | not built | open (signoff/pending) |
-| stretch: DSB noise figure, estimated from .noise | <= 8 dB | 15.9 dB (slow); 14.3 dB at tt | missed, schematic (gates nothing; in signoff/pending) |
-| stretch: 16-QAM EVM from the model | <= 3 % | not built | open |
+| row of the specification | limit | worst (where) | basis | status |
+|---|---|---|---|---|
+| conversion gain, available source voltage to differential I output | >= 15 dB | 21.55 dB (slow); 22.33 dB at tt | TIAs extracted | met |
+| S11 against 100 ohm, from incident and reflected waves | <= -8 dB | -13.34 dB (fast); -19.37 dB at tt | TIAs extracted | met |
+| TIA input-referred offset sigma at 27 C | <= 2 mV | 0.27 mV (tt, 30 samples) | TIAs extracted | met |
+| the same, tia_core alone (core_offset, signoff/tia_core.toml) | <= 2 mV | 0.24 mV (tt, 30 samples) | extracted | met |
+| I/Q gain imbalance, worst corner + 3 sigma of LO and path mismatch | <= 0.3 dB | 0.190 dB (goal iq_gain_imbalance_db) | TIAs extracted, LO schematic | met |
+| I/Q phase imbalance, same basis | <= 2 deg | 1.05 deg (goal iq_phase_imbalance_deg) | TIAs extracted, LO schematic | met |
+| buffer error with three sigma of offset, 0.1 V to VDD - 0.1 V | <= 5 mV | 1.18 mV (slow, vin 0.1 V) | schematic | met |
+| power at typical, receiving, buffer off | <= 20 mW | 17.21 mW | TIAs extracted | met |
+| wanted over image sideband of I + jQ, whole receiver | >= 20 dB | 78.0 dB (cold); 81.8 dB at tt | TIAs extracted | met |
+| TIA loop phase margin, differential / common mode, three loadings | >= 45 deg | 55.7 / 53.6 deg (cold) | extracted | met |
+| test buffer loop phase margin into 20 pF and 10 kohm | >= 45 deg | 66.6 deg (cold) | schematic | met |
+| bias start-up after the supply settles, 0.1 and 100 us ramps | <= 2 us | 0.29 us (slow, 0.1 us ramp) | TIAs extracted | met |
+| tia_core DRC, LVS (signoff/tia_core.toml) | zero errors, match | zero, match | drawn | met |
+| model gain against the transistors | <= 0.5 dB | not built | | open (signoff/pending) |
+| sequencer bench, reset test, slack, routing | 0 failures, 0 unknowns, >= 0 ns, 0 violations | not built | | open (signoff/pending) |
+| stretch: DSB noise figure, estimated from .noise | <= 8 dB | 9.09 dB (slow); 7.69 dB at tt | TIAs extracted | missed at slow (gates nothing; signoff/pending) |
+| stretch: 16-QAM EVM from the model | <= 3 % | not built | | open |
 
-Parts of the imbalance goals: systematic gain and phase imbalance of the whole receiver 0.0012 dB and
-0.010 deg (worst corner); LO generator mismatch sigma 0.058 dB and 0.31 deg; one switch-and-TIA path sigma
-0.019 dB and 0.114 deg (30 samples at tt each).
+Parts of the imbalance goals: systematic gain and phase imbalance of the whole receiver 0.0016 dB (cold)
+and 0.0102 deg (slow); LO generator mismatch sigma 0.058 dB and 0.31 deg; one switch-and-TIA path sigma
+0.017 dB and 0.111 deg (30 samples at tt each). With 300 samples (doc/crossings.md) the goals read
+0.196 dB and 1.08 deg.
+
+The noise figure is an estimate from .noise with the folding of the LO harmonics as a stated factor,
+because ngspice has no periodic noise analysis; it reads 7.69 dB at tt, 7.80 at cold, 6.56 at fast and
+9.09 at slow. At tt the output noise is the input pair 35 %, R_B 27 %, the source 22 %, the first-stage
+loads 7 %, R_F 5 % and the rest 5 % (`make noise-split`, schematic).
 
 The project's own rows, from the same run: the buffer woken with the mux already on its input is within
 0.006 mV at 2 us (slow and cold; limit 5 mV); the LO pulses never overlap (least gap through 0.7 V: 3.6 ps,
 fast); CLKP/CLKN skew moves the I/Q phase at most 0.042 deg a ps (cold; limit 0.052, so that 5 ps of skew
-costs at most 0.26 deg); both TIAs leave a state with inputs and outputs at VDD within 0.16 us (slow;
-limit 2 us).
+costs at most 0.26 deg); both TIAs leave a state with inputs and outputs at VDD within 0.19 us (cold;
+limit 2 us). The planted faults were caught: the test buffer's Miller capacitors ten times too small fail
+buf_pm, and the input pair's well tied to VDD in layout/tia_core.py fails LVS.
+
+Each block's shortest benches were also run once at the crossings of the corners (slow and cold; fast and
+hot at low supply; passives against transistors), outside CI, with the results in doc/crossings.md.
 
 The clock: the retimed LO makes the I/Q phase independent of the divider's skew, but not of the clock's own
 duty cycle (about 0.27 dB of gain imbalance per 1 % of duty error, from the architecture's budget) nor of
 skew between CLKP and CLKN, which the user must hold within 5 ps.
 
-![I and Q outputs at tt](docs/plots/rx_iq_tt.png)
-![LO phases at tt](docs/plots/lo_pulses_tt.png)
+![I and Q outputs at tt](doc/plots/rx_iq_tt.png)
+![LO phases at tt](doc/plots/lo_pulses_tt.png)
 
-The plots are drawn by docs/plots/make_plots.py from the rx and lo_mc records of that run (schematic, tt).
+The first two plots are drawn by doc/plots/make_plots.py from the rx and lo_mc records of that run (tt;
+tia_core extracted, lo_gen schematic). The drawn core below is drawn by layout/plot.py (`make layout-plot`):
+the I TIA above the bias bank, the Q TIA mirrored below it, the input pairs and the bank as
+common-centroid arrays, C_BB2 and C_F at the ends; 273 by 695 um.
+
+![tia_core as drawn](doc/plots/tia_core_layout.png)
 
 ## Use
 
-    make sim     # the whole receiver at the typical corner (signoff sim), its figures printed
-    make test    # measurement tests, then `signoff run` on every configuration in signoff/, then the open list
-    make layout  # tia_core's GDS (build/gds/tia_core.gds), drawn by layout/tia_core.py in KLayout
+    make sim          # the whole receiver at the typical corner (signoff sim), its figures printed
+    make test         # measurement tests, then `signoff run` on every configuration in signoff/, then the open list
+    make layout       # tia_core's GDS (build/gds/tia_core.gds), drawn by layout/tia_core.py in KLayout
+    make extracted    # its netlist: the sign-off's extraction, reduced by layout/reduce.py
     make layout-plot  # its picture, doc/plots/tia_core_layout.png
-    make crossings   # each block's shortest benches at the crossings of crossings/humiq.toml (not in CI)
-    make mismatch    # lo_mc, path_mc and tia_offset with 300 and 30 samples at tt (not in CI)
+    make crossings    # each block's shortest benches at the crossings of crossings/humiq.toml (not in CI)
+    make mismatch     # lo_mc, path_mc and tia_offset with 300 and 30 samples at tt (not in CI)
+    make noise-split  # the noise shares of the schematic's devices (not in CI)
 
 `make test` is what CI runs (.ci/run installs the Python packages into .venv in the clone first). It fails
 on SIGNOFF FAIL or ERROR. The last line of `signoff run` decides: only **SIGNOFF PASS** is signed off;
@@ -98,7 +118,8 @@ SIGNOFF OPEN means that everything failing stands in signoff/pending, which `mak
 - the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk/ihp-sg13g2`);
 - KLayout (0.30 here), which draws tia_core with the kit's PCells;
 - `signoff`, the project's sign-off command (`signoff help`): it runs the benches at the corners of the
-  specification with fixed-seed mismatch and holds each figure to the locked limits;
+  specification with fixed-seed mismatch, holds each figure to the locked limits, and makes tia_core's
+  DRC, LVS and extraction;
 - Python 3 with numpy and pytest (requirements.txt; .ci/run installs them into .venv).
 
 ## Files
@@ -106,21 +127,19 @@ SIGNOFF OPEN means that everything failing stands in signoff/pending, which `mak
 | folder | what |
 |---|---|
 | cells/ | one block a file, hand-written SPICE: lo_gen, mixer, tia (included by tia_core), tia_core, bias, tmux, testbuf |
-| top/rx_top.sp | the whole receiver with estimated wire loads; an include of the benches |
-| benches/ | plain ngspice decks, one for each bench of the specification and of the project's own rows |
+| top/rx_top.sp | the whole receiver with estimated wire loads between the blocks; an include of the benches |
+| benches/ | plain ngspice decks, one for each bench of the specification and of the project's own rows; opened.py runs a deck on tia_core with a net opened inside it (the loop probe and the noise-gain copy), netlist.py reads and flattens subcircuits |
 | measure/ | the Python that turns a deck's record into figures (rx, lo, loop, startup) |
-| tests/ | pytest tests of measure/ on synthetic records; tests/cases holds generated bad records |
-| layout/ | tia_core.py (the drawn core, from the kit's PCells), plot.py (its picture, doc/plots/tia_core_layout.png) |
-| signoff/ | humiq.toml (the configuration), tia_core.toml (the drawn core alone: DRC, LVS, core_offset), the locked limits (unchanged copies), pending |
-| signoff/ | humiq.toml (the configuration), humiq.limits.toml (the locked limits, an unchanged copy), pending |
+| layout/ | tia_core.py (the drawn core, from the kit's PCells), reduce.py (its extracted netlist for simulation), plot.py (its picture) |
+| tests/ | pytest tests of measure/ on synthetic records; tests/cases holds generated bad records, tests/faults the planted faults |
+| signoff/ | humiq.toml (the receiver), tia_core.toml (the drawn core alone: DRC, LVS, core_offset), the locked limits (unchanged copies), pending |
 | crossings/ | humiq.toml: the receiver's configuration with the crossing corners added, run by `make crossings` only |
-| docs/ | review.md (the review table), failures.md (design failures, cause and fix) |
-| doc/ | crossings.md (the crossings and the 300-sample mismatch runs, with their figures) |
+| doc/ | design_review.rst (the review table), failures.md (design failures, cause and fix), crossings.md (crossings and 300-sample mismatch), rx_runtime.md (the cost of the rx run), plots/ |
 
 ## CI time
 
-One typical rx run (300 ns of transient of the whole receiver, `make sim`) took 20 minutes on one core of
-this 8-core machine while other simulations ran beside it (18:02 to 18:22 on 2026-12-21, with the blocks' first cuts), about 4 s of CPU
-per simulated ns. The whole of .ci/run in a fresh clone took 27 minutes 40 seconds on 8 cores (143
-CPU-minutes), of which the unit tests took 34 seconds; its length is set by the rx runs at four corners, the
-fast corner's the longest. CI aims at 30 minutes and may take 120.
+The whole of .ci/run in that fresh clone took 81.6 CPU-minutes, which it prints at its end (its budget is
+150, so that CI lands within 120 minutes on a 2-core machine), and 17 minutes on 8 cores beside other
+simulations. The rx run, the longest, is set out in doc/rx_runtime.md: with the final TIA's extracted
+core it took 9.8 CPU-minutes at fast (`signoff sim signoff/humiq.toml rx --corner fast -j 1`, timed by
+/usr/bin/time beside the CI run).
