@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: test
 
-sim:
+sim: extracted
 	$(SIGNOFF) sim signoff/humiq.toml rx --corner tt
 
 unit:
