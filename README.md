@@ -77,7 +77,8 @@ The project's own rows, from the same run: the buffer woken with the mux already
 0.006 mV at 2 us (slow and cold; limit 5 mV); the LO pulses never overlap (least gap through 0.7 V: 3.6 ps,
 fast); CLKP/CLKN skew moves the I/Q phase at most 0.042 deg a ps (cold; limit 0.052, so that 5 ps of skew
 costs at most 0.26 deg); both TIAs leave a state with inputs and outputs at VDD within 0.19 us (cold;
-limit 2 us). The planted faults were caught: the test buffer's Miller capacitors ten times too small fail
+limit 2 us); the TIA's output common mode in self-test at fast transistors, 1.08 V and 85 C, where the
+quieter TIA first lost it, is 0.263 V (window 0.15 to 0.45 V). The planted faults were caught: the test buffer's Miller capacitors ten times too small fail
 buf_pm, and the input pair's well tied to VDD in layout/tia_core.py fails LVS.
 
 Each block's shortest benches were also run once at the crossings of the corners (slow and cold; fast and

@@ -91,8 +91,9 @@ that miss:
   tia_loop, tia_recover and startup gave no figure and the path gain fell to 19.5 dB. The tail node sat at
   0.44 V and x1, x2 at 0.35 V, so the input pair was in triode, while the CMFB gate vcmfb stood at 0.70 V
   and could pull no further. The cause and the mend (wider CMFB-steered loads) are in doc/failures.md;
-  the mended TIA holds 0.263 V there. Its loop gain at 10 MHz there is 5.87, under the budget of 6
-  (signoff/pending).
+  the mended TIA holds 0.263 V there. The case is kept in CI as the project row tia_cm_fast_hot of
+  signoff/humiq.toml (the fast corner at 1.08 V and 85 C). Its loop gain at 10 MHz there is 5.87, under
+  the budget of 6 (signoff/pending).
 - **Noise figure** (a stretch row, gates nothing): 8.26 dB at fast_hot and 8.65 dB at slow_bcs against
   8 dB; 7.80 at cold and 6.96 at fast_wcs.
 - **TIA phase margins** meet the 45 deg rows everywhere, but the common-mode margin is 53.6 deg at cold
