@@ -16,8 +16,9 @@ whose output DC moves by more than 1 mV, so a run that has not settled in 60 ns 
 
 Each run below is `signoff sim signoff/humiq.toml rx --corner C -j 1`, timed by `/usr/bin/time` (user
 plus system CPU of signoff and its ngspice), on 2026-12-21 and 2026-12-22 on an 8-core machine with
-other simulations beside it. The first five rows simulate the schematic of the TIA before its noise
-change; the last two its layout of that TIA as drawn then, extracted by Magic.
+other simulations beside it. The first six rows simulate the schematic of the TIA before its noise
+change, the next two its layout of that TIA as drawn then, extracted by Magic, and the last two the
+quieter TIA as drawn and extracted, with the netlist that the sign-off simulates.
 
 | run | settling, window | max step | reltol, method | corner | CPU-minutes | gain_db | s11_db | sideband_db | gain_imb_db | phase_imb_deg |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -29,6 +30,8 @@ change; the last two its layout of that TIA as drawn then, extracted by Magic.
 | after | 60 + 200 ns | 5 ps | 1e-3, trap | fast | 7.7 | 20.709 | -19.169 | 84.145 | 0.00071 | 0.00534 |
 | after, Magic's netlist | 60 + 200 ns | 5 ps | 1e-3, trap | fast | 21.5 | 20.684 | -19.400 | 84.287 | 0.00070 | 0.00527 |
 | after, reduced netlist | 60 + 200 ns | 5 ps | 1e-3, trap | fast | 7.5 | 20.685 | -19.401 | 84.271 | 0.00070 | 0.00529 |
+| final TIA, reduced netlist | 60 + 200 ns | 5 ps | 1e-3, trap | tt | 8.6 | 22.332 | -19.370 | 81.766 | 0.00051 | 0.00872 |
+| final TIA, reduced netlist | 60 + 200 ns | 5 ps | 1e-3, trap | fast | 9.8 | 22.244 | -19.342 | 84.799 | 0.00064 | 0.00507 |
 
 Against the run before, the run after moves gain by 0.001 dB, S11 by 0.018 dB, the imbalances by
 0.00007 dB and 0.00001 deg, and power by 0.007 mW, at tt. The sideband figure moves by 0.16 dB: at
@@ -36,7 +39,8 @@ Against the run before, the run after moves gain by 0.001 dB, S11 by 0.018 dB, t
 error in radians, so the 0.00007 dB step in gain imbalance alone moves it by 0.15 dB. The 5 ps gear run
 moved S11 by 0.077 dB: the reflected wave is a difference of two nearly equal waves, and reltol 1e-3
 with gear's larger error constant was too coarse for it; trapezoidal integration at the same step holds
-it within 0.02 dB. The fast corner is the slowest.
+it within 0.02 dB. The fast corner is the slowest: 9.8 CPU-minutes with the final TIA's extracted core,
+just inside the 10, measured while the CI run and other simulations shared the machine.
 
 ## Extracted core
 
