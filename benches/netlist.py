@@ -31,8 +31,6 @@ def subcircuits(text):
         words = line.split()
         key = words[0].lower()
         if key == ".subckt":
-            if any("=" in w for w in words[2:]):
-                raise DeckError(f"subcircuit {words[1]} has parameters, which this flattening does not take")
             current = words[1].lower()
             found[current] = ([w.lower() for w in words[2:]], [])
         elif key == ".ends":
@@ -59,6 +57,8 @@ def flatten(cells, name, prefix="", mapping=None):
     """Element lines of subcircuit `name` with every subcircuit of the netlist expanded; inner nets are
     named as the extraction names them (instance x1's net n becomes x1_n)."""
     ports, body = cells[name]
+    if any("=" in p for p in ports):
+        raise DeckError(f"subcircuit {name} has parameters, which this flattening does not take")
     mapping = mapping or {p: p for p in ports}
     out = []
     for line in body:

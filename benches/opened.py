@@ -9,6 +9,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from netlist import PASSIVES, SUPPLIES, DeckError, flatten, subcircuits, terminals  # noqa: E402
 
+
 def parse(argv):
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("deck", help="a plain deck that instantiates tia_core_open")
