@@ -35,7 +35,7 @@ outputs and bias nodes through an on-chip test multiplexer and a buffer on the 3
 ## Results
 
 The figures below come from `signoff run signoff/humiq.toml` and `signoff run signoff/tia_core.toml`, as
-`make test` ran them through .ci/run in a fresh clone with an empty HOME on 2026-12-22 (01:27 to 01:44
+`make test` ran them through .ci/run in a fresh clone with an empty HOME on 2026-12-22 (01:47 to 02:05
 UTC): typical, slow, cold and fast corners, 30 fixed-seed mismatch samples where a row asks for them, in
 ngspice 45 with the kit's models. tia_core is its drawn layout, extracted by Magic and reduced to the
 schematic's unit devices (layout/reduce.py); every other block is its schematic, with the estimated wire
@@ -139,8 +139,8 @@ SIGNOFF OPEN means that everything failing stands in signoff/pending, which `mak
 
 ## CI time
 
-The whole of .ci/run in that fresh clone took 81.6 CPU-minutes, which it prints at its end (its budget is
-150, so that CI lands within 120 minutes on a 2-core machine), and 17 minutes on 8 cores beside other
+The whole of .ci/run in that fresh clone took 75.4 CPU-minutes, which it prints at its end (its budget is
+150, so that CI lands within 120 minutes on a 2-core machine), and 18 minutes on 8 cores beside other
 simulations. The rx run, the longest, is set out in doc/rx_runtime.md: with the final TIA's extracted
 core it took 9.8 CPU-minutes at fast (`signoff sim signoff/humiq.toml rx --corner fast -j 1`, timed by
 /usr/bin/time beside the CI run).
