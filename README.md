@@ -91,8 +91,9 @@ skew between CLKP and CLKN, which the user must hold within 5 ps.
 ![I and Q outputs at tt](doc/plots/rx_iq_tt.png)
 ![LO phases at tt](doc/plots/lo_pulses_tt.png)
 
-The first two plots are drawn by doc/plots/make_plots.py from the rx and lo_mc records of that run (tt;
-tia_core extracted, lo_gen schematic). The drawn core below is drawn by layout/plot.py (`make layout-plot`):
+The first two plots are drawn by doc/plots/make_plots.py from the rx and lo_mc records of the .ci/run
+before it (01:27 to 01:44 UTC), which simulated the same circuits and gave the same figures (tt; tia_core
+extracted, lo_gen schematic). The drawn core below is drawn by layout/plot.py (`make layout-plot`):
 the I TIA above the bias bank, the Q TIA mirrored below it, the input pairs and the bank as
 common-centroid arrays, C_BB2 and C_F at the ends; 273 by 695 um.
 
