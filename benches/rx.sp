@@ -17,9 +17,10 @@ Rsp  sp rp_s 50
 Vsense rp_s rfp 0
 Rsn  sn rfn 50
 
-* 2 GHz clock, 50 % duty, 30 ps edges
-Vckp ckp_s 0 pulse(0 {vdd} 0 30p 30p 220p 500p)
-Vckn ckn_s 0 pulse({vdd} 0 0 30p 30p 220p 500p)
+* 2 GHz clock, 30 ps edges; duty of CLKP at its mid-swing, skew > 0 makes CLKN late
+.param duty=0.5 skew=0
+Vckp ckp_s 0 pulse(0 {vdd} {max(-skew, 0)} 30p 30p {duty*500p - 30p} 500p)
+Vckn ckn_s 0 pulse({vdd} 0 {max(skew, 0)} 30p 30p {duty*500p - 30p} 500p)
 Rckp ckp_s clkp 50
 Rckn ckn_s clkn 50
 
