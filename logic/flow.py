@@ -72,8 +72,11 @@ def main():
     if drc != drc_logged:
         fail(f"5_route_drc.rpt lists {drc} violations, 5_2_route.log {drc_logged}")
 
-    read(reports / "drt_antennas.log")
+    # check_antennas leaves its report empty when no net violates
+    antenna_report = read(reports / "drt_antennas.log")
     antenna = last_count(route_log, r"\[INFO ANT-0002\] Found (\d+) net violations", "antenna")
+    if (antenna == 0) != (antenna_report.strip() == ""):
+        fail(f"5_2_route.log counts {antenna} antenna violations, drt_antennas.log disagrees")
 
     print(f"setup_slack_ns = {setup:.3f}")
     print(f"hold_slack_ns = {hold:.3f}")

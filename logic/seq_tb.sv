@@ -182,7 +182,7 @@ module seq_tb;
 
     $display("failures = %0d", failures);
     $display("x_outputs = %0d", $countones(unknown_seen));
-    $finish;
+    $finish(0);
   end
 
 endmodule
