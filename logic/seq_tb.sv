@@ -12,7 +12,7 @@ module seq_tb;
   localparam int  TAIL_CYCLES = 4;
   localparam int  MAX_MESSAGES = 20;
 
-  // the testbuf row's settling budget
+  // a settled reading
   localparam real TOLERANCE_V = 0.3e-3;
 
   logic       clk10m = 1'b0;
