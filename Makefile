@@ -3,7 +3,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test unit signoff pending cases crossings mismatch noise-split clean layout extracted layout-plot
+.PHONY: all sim test unit signoff pending cases crossings mismatch clock noise-split clean layout extracted layout-plot
 
 all: test
 
@@ -90,6 +90,16 @@ mismatch: extracted
 	  $(SIGNOFF) sim signoff/humiq.toml $$bench --corner tt --samples $$n --out $$out -j $(JOBS) 2>&1 | tee $$out.log; \
 	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
 	done; done; exit $$status
+
+# The clock's allowances for the datasheet: the whole receiver at tt with CLKP's duty at 49 % and 51 %,
+# and with CLKN 5 ps late and 5 ps early. Four rx runs of about 9 CPU-minutes each.
+clock: extracted
+	@mkdir -p build/clock; status=0; \
+	for case in duty=0.49,0.51 skew=5p,-5p; do \
+	  out=build/clock/$${case%%=*}; echo "== rx at tt, $$case"; \
+	  $(SIGNOFF) sim signoff/humiq.toml rx --corner tt --at $$case --out $$out -j $(JOBS) 2>&1 | tee $$out.log; \
+	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	done; exit $$status
 
 # The noise shares of the schematic's devices, which the extracted core no longer names.
 noise-split:
