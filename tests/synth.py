@@ -106,3 +106,56 @@ def startup_record(path, ref_path, t_vdd_us=1.0, quantities=None, t_end_us=10.0,
         ref.append((name, np.array([healthy])))
     write(path, "time", t * 1e-6, vecs)
     write(ref_path, "v(vdd)", np.array([1.2]), ref)
+
+
+SELFTEST_NODES = {"outip": 0.312, "outin": 0.298, "outqp": 0.305, "outqn": 0.301,
+                  "vcm": 0.300, "vref_n": 0.512, "vref_p": 0.689, "vbias": 0.744}
+
+
+def selftest_record(path, errors_mv=(0.0,) * 8, settle=3, order=tuple(range(8)), drop_strobe=None,
+                    extra_select=None, done=True, t_end=None, step=1e-9, vdd=1.2):
+    """A self-test record as the sequencer gives it, with `settle` cycles of settling in place of 25: clk10m
+    rising at 2 ns + k * 100 ns, start taken at edge 1, select k (the k-th entry of `order`) from edge
+    2 + settle + (settle + 1) k, its strobe one cycle before the next select, done two edges after the last
+    strobe. Outputs change 0.3 ns after their edge, with 0.1 ns ramps. ATEST reads the selected node plus
+    errors_mv[k]. An entry None in `order` selects nothing at that step, drop_strobe leaves that strobe
+    out, extra_select = (k, j) raises sel_j beside the k-th select, done=False never raises done, and
+    t_end cuts the record."""
+    period, delay = 100e-9, 0.3e-9
+    edge = lambda n: 2e-9 + n * period
+    first_select = 2 + settle
+    last_edge = first_select + 8 * (settle + 1) + 4
+    t_end = edge(last_edge) if t_end is None else t_end
+    t = np.arange(0.0, t_end + step / 2, step)
+
+    def level(intervals):
+        """vdd between each (on, off) pair of times, with 0.1 ns ramps."""
+        v = np.zeros_like(t)
+        for on, off in intervals:
+            v += np.clip((t - on) / 0.1e-9, 0, 1) - np.clip((t - off) / 0.1e-9, 0, 1)
+        return vdd * np.clip(v, 0, 1)
+
+    clk = level([(edge(n) - 0.05e-9, edge(n) + 50e-9) for n in range(last_edge + 1)])
+    start = level([(50e-9, 150e-9)])
+    names = list(SELFTEST_NODES)
+    selects = [[] for _ in range(8)]
+    strobes = []
+    atest = np.zeros_like(t)
+    for k in range(8):
+        on = edge(first_select + k * (settle + 1)) + delay
+        off = on + (settle + 1) * period
+        if order[k] is not None:
+            selects[order[k]].append((on, off))
+            atest[(t >= on) & (t < off)] = SELFTEST_NODES[names[order[k]]] + errors_mv[k] * 1e-3
+        if extra_select and extra_select[0] == k:
+            selects[extra_select[1]].append((on, off))
+        if drop_strobe != k:
+            strobes.append((off - period, off))
+    done_at = edge(first_select + 8 * (settle + 1) + 2) + delay
+    vecs = [("clk10m", clk), ("start", start), ("strobe", level(strobes)),
+            ("done", level([(done_at, t_end + 1e-6)] if done else []))]
+    vecs += [(f"sel{j}", level(selects[j])) for j in range(8)]
+    vecs.append(("atest", atest))
+    vecs += [(name, np.full_like(t, value)) for name, value in SELFTEST_NODES.items()]
+    vecs.append(("vdd", np.full_like(t, vdd)))
+    write(path, "time", t, vecs)
