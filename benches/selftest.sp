@@ -13,7 +13,7 @@ Rsp  sp rfp 50
 Rsn  sn rfn 50
 
 * 2 GHz clock, 30 ps edges, 420 periods; then CLKP rests low and CLKN high
-* It stops 8 ns after lo_en falls at the third clk10m edge (202 ns).
+* It stops 8 ns after the third clk10m edge (202 ns), at which lo_en falls.
 Vckp ckp_s 0 pulse(0 {vdd} 0 30p 30p 220p 500p 420)
 Vckn ckn_s 0 pulse({vdd} 0 0 30p 30p 220p 500p 420)
 Rckp ckp_s clkp 50
@@ -73,7 +73,7 @@ Rat  atest 0 10k
 
 .control
 * XSPICE would lower trtol to 1 for the whole circuit; the analog part keeps the default 7 of the other
-* benches, which more than halves the run
+* benches, which halves the CPU time of the clocked part
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames

@@ -12,6 +12,7 @@ from records import MeasureError, emit, main_guard, read_wrdata, run_dir  # noqa
 
 INPUTS = ("outip", "outin", "outqp", "outqn", "vcm", "vref_n", "vref_p", "vbias")
 SELECTS = tuple(f"sel{k}" for k in range(len(INPUTS)))
+OVERLAP = 1e-9           # longest time two selects may both be high, as one hands over to the next, s
 
 
 def parse(argv):
@@ -70,9 +71,24 @@ def check_select(rec, time, t, k, level, what):
                        "the selects are not in the order in0..in7")
 
 
+def check_one_hot(rec, time, level):
+    """MeasureError where two or more selects are high together for longer than OVERLAP."""
+    high = np.array([rec.get(name) >= level for name in SELECTS])
+    many = np.flatnonzero(high.sum(axis=0) > 1)
+    if not len(many):
+        return
+    for run in np.split(many, np.flatnonzero(np.diff(many) > 1) + 1):
+        first, last = run[0], min(run[-1] + 1, len(time) - 1)
+        if time[last] - time[max(first - 1, 0)] > OVERLAP:
+            names = [SELECTS[j] for j in np.flatnonzero(high[:, first])]
+            raise MeasureError(f"the selects are not one-hot from {time[first] * 1e6:.4f} us for "
+                               f"{(time[last] - time[first]) * 1e9:.3g} ns: {', '.join(names)} are high")
+
+
 def measure(rec):
     """For strobe k, the sampling instant is the clk10m rising edge that ends the strobe cycle (through VDD/2),
-    where the tester reads ATEST; sel_k alone must be high there and in the middle of the strobe. The error is
+    where the tester reads ATEST; sel_k alone must be high there and in the middle of the strobe, and no two
+    selects may be high together for longer than OVERLAP anywhere. The error is
     ATEST minus input k's node at that instant. err_mv is the worst of the eight, with its sign."""
     time = rec.scale
     level = 0.5 * float(np.median(rec.get("vdd")))
@@ -80,6 +96,7 @@ def measure(rec):
     if len(edges) < 2:
         raise MeasureError(f"clk10m has {len(edges)} rising edges on record")
     first = start_edge(edges, time, rec.get("start"), level)
+    check_one_hot(rec, time, level)
 
     strobes = pulses(time, rec.get("strobe"), level, "strobe")
     if len(strobes) != len(INPUTS):

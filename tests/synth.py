@@ -113,14 +113,14 @@ SELFTEST_NODES = {"outip": 0.312, "outin": 0.298, "outqp": 0.305, "outqn": 0.301
 
 
 def selftest_record(path, errors_mv=(0.0,) * 8, settle=3, order=tuple(range(8)), drop_strobe=None,
-                    extra_select=None, done=True, t_end=None, step=1e-9, vdd=1.2):
+                    extra_select=None, extra_pulse=None, done=True, t_end=None, step=1e-9, vdd=1.2):
     """A self-test record as the sequencer gives it, with `settle` cycles of settling in place of 25: clk10m
     rising at 2 ns + k * 100 ns, start taken at edge 1, select k (the k-th entry of `order`) from edge
     2 + settle + (settle + 1) k, its strobe one cycle before the next select, done two edges after the last
     strobe. Outputs change 0.3 ns after their edge, with 0.1 ns ramps. ATEST reads the selected node plus
     errors_mv[k]. An entry None in `order` selects nothing at that step, drop_strobe leaves that strobe
-    out, extra_select = (k, j) raises sel_j beside the k-th select, done=False never raises done, and
-    t_end cuts the record."""
+    out, extra_select = (k, j) raises sel_j beside the k-th select, extra_pulse = (j, on, off) raises
+    sel_j between those times too, done=False never raises done, and t_end cuts the record."""
     period, delay = 100e-9, 0.3e-9
     edge = lambda n: 2e-9 + n * period
     first_select = 2 + settle
@@ -151,6 +151,8 @@ def selftest_record(path, errors_mv=(0.0,) * 8, settle=3, order=tuple(range(8)),
             selects[extra_select[1]].append((on, off))
         if drop_strobe != k:
             strobes.append((off - period, off))
+    if extra_pulse:
+        selects[extra_pulse[0]].append(extra_pulse[1:])
     done_at = edge(first_select + 8 * (settle + 1) + 2) + delay
     vecs = [("clk10m", clk), ("start", start), ("strobe", level(strobes)),
             ("done", level([(done_at, t_end + 1e-6)] if done else []))]

@@ -56,6 +56,12 @@ def test_two_selects_high_fail(tmp_path):
         run(tmp_path, extra_select=(3, 6))
 
 
+def test_select_pulse_between_strobes_fails(tmp_path):
+    # sel6 high for 50 ns in the middle of the second step's settling, no strobe near it
+    with pytest.raises(MeasureError, match="not one-hot .* 50 ns: sel1, sel6 are high"):
+        run(tmp_path, extra_pulse=(6, 1.1e-6, 1.15e-6))
+
+
 def test_missing_done_fails(tmp_path):
     with pytest.raises(MeasureError, match="done never rises"):
         run(tmp_path, done=False)

@@ -152,6 +152,15 @@ bench and corner named.
   pieces that touch no device, which left the operating point to gmin stepping. Fix: layout/reduce.py
   merges the fingers into the schematic's units and leaves out capacitors under 1 fF and floating metal:
   7.5 CPU-minutes with the same figures, tia_loop in 16 CPU-seconds.
+- **The sequencer never left its unknown state under d_cosim** (a short check deck of the selftest
+  wrapper, rst_n low from time 0): lo_en, tst and every select kept their first value. Cause: Icarus
+  applies d_cosim's inputs before any process waits on them, so a reset held low from the start is never
+  an edge to `negedge rst_n`. Fix: the wrapper benches/selftest_seq.sv passes rst_n to the sequencer 1 ps
+  late, which the sequencer sees as a falling edge from X.
+- **The selftest run's clocked part ran at half speed** (the first 40 ns at tt, tia_core extracted: 124
+  CPU-seconds). Cause: with any XSPICE device in the circuit, ngspice lowers trtol from 7 to 1 for every
+  device. Fix: `set xtrtol=7` before the run keeps the default of the other benches: 59 CPU-seconds for
+  the same 40 ns, and 6.4 to 7.3 CPU-minutes for the whole 24 us run against its budget of 8.
 
 ## tia_core layout
 
