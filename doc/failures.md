@@ -160,7 +160,7 @@ bench and corner named.
 - **The selftest run's clocked part ran at half speed** (the first 40 ns at tt, tia_core extracted: 124
   CPU-seconds). Cause: with any XSPICE device in the circuit, ngspice lowers trtol from 7 to 1 for every
   device. Fix: `set xtrtol=7` before the run keeps the default of the other benches: 59 CPU-seconds for
-  the same 40 ns, and 6.4 to 7.3 CPU-minutes for the whole 24 us run against its budget of 8.
+  the same 40 ns, and 5.9 to 7.3 CPU-minutes for the whole 24 us run against its budget of 8.
 
 ## tia_core layout
 

@@ -36,5 +36,5 @@ vref_n by 14 mV. Every node is back within 0.01 mV of its final value 0.61 us af
 from 1 us after each select the reading error stays below 0.01 mV.
 
 The figures come from `signoff sim signoff/humiq.toml selftest --corner tt -j 1` on 2026-12-22, which
-gave the same figures in two runs of 7.3 and 6.4 CPU-minutes on an 8-core machine with other
+gave the same figures in three runs of 5.9 to 7.3 CPU-minutes on an 8-core machine with other
 simulations beside them.
