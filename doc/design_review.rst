@@ -42,7 +42,8 @@ each with the run that made it.
      - TIA stability shown only in receive loading
      - serious
      - both margins judged in receive, LO-off and tst loading
-     - rows tia_pm_dm and tia_pm_cm, three loadings, every corner
+     - rows tia_pm_dm and tia_pm_cm, three loadings, every corner; seq_tb checks that TST closes one
+       cycle before LO_EN falls and opens one cycle after it rises
    * - R6
      - the rx window could fall inside start-up, and rx cost too much
      - serious
@@ -58,8 +59,8 @@ each with the run that made it.
      - the first self-test reading came while the buffer was waking
      - serious
      - one full settling count before the first step; the disabled buffer parks its nodes
-     - project row buf_wake at slow and cold; the sequencer's wait is not built (signoff/pending,
-       seq_tb)
+     - project row buf_wake at slow and cold; seq_tb checks the full settling count before the first
+       select; project row selftest reads every node through the woken buffer at tt
    * - R9
      - the buffer error budget summed to exactly 5 mV
      - serious
@@ -109,8 +110,9 @@ each with the run that made it.
      - a slip patched into cells/tia.sp no longer reaches the rows once the core is drawn
      - minor
      - circuit faults go into blocks that stay schematic
-     - the [[fault]] on testbuf (Miller capacitors ten times too small), caught by buf_pm in about a
-       minute
+     - the [[fault]] entries on testbuf (Miller capacitors ten times too small), caught by buf_pm, and
+       on lo_gen (a driver's n and p widths swapped, which widens the LO pulses that the model takes),
+       caught by lo_nonoverlap; each row's bench takes under a minute a corner
    * - D6
      - a wrong parking rail breaks the off current or the mux
      - minor
