@@ -1,34 +1,37 @@
 `timescale 1ns/1ps
 
 module rx_model #(
-  // switch-and-TIA path, differential (path .ac; model bench, tt)
-  parameter real ZT_I_OHM       = 2950.0,    // transimpedance below the IF pole, I path
-  parameter real ZT_Q_OHM       = 2950.0,
-  parameter real IF_POLE_I_HZ   = 42.0e6,
-  parameter real IF_POLE_Q_HZ   = 42.0e6,
-  parameter real ZBB_RE_OHM     = 150.0,     // baseband node impedance at the IF, differential
-  parameter real ZBB_IM_OHM     = 0.0,
-  parameter real RON_OHM        = 13.0,      // one switch, gate at VDD
+  // Defaults: the tt parameters that the model bench took from its block runs (signoff sim, model,
+  // tt; tia_core extracted, the other blocks schematic).
 
-  // lo pulses through the switch-on level (lo_gen run with the mixer load; model bench, tt)
-  parameter real WIDTH_I_S      = 240.0e-12,
-  parameter real WIDTH_Q_S      = 240.0e-12,
-  parameter real SKEW_Q_S       = 0.0,       // Q centre late against quadrature
+  // switch-and-TIA path, differential (path_response .ac)
+  parameter real ZT_I_OHM       = 3002.3,    // transimpedance below the IF pole, I path
+  parameter real ZT_Q_OHM       = 3002.3,
+  parameter real IF_POLE_I_HZ   = 49.56e6,
+  parameter real IF_POLE_Q_HZ   = 49.56e6,
+  parameter real ZBB_RE_OHM     = 145.16,    // baseband node impedance at the IF
+  parameter real ZBB_IM_OHM     = 6.47,
+  parameter real RON_OHM        = 11.09,     // one switch, gate at VDD
 
-  // offset and self-test (tia_offset deck; model bench, tt)
+  // lo pulses through 0.7 V (lo_mc's circuit, two LO periods)
+  parameter real WIDTH_I_S      = 240.29e-12,
+  parameter real WIDTH_Q_S      = 240.24e-12,
+  parameter real SKEW_Q_S       = -0.03e-12, // Q centre late against quadrature
+
+  // offset and self-test (tia_offset deck and its self-test .ac)
   parameter real VOS_I_V        = 0.0,
   parameter real VOS_Q_V        = 0.0,
-  parameter real NOISE_GAIN_TST = 16.3,
-  parameter real TAU_TST_S      = 20.0e-9,
+  parameter real NOISE_GAIN_TST = 16.19,
+  parameter real TAU_TST_S      = 4.18e-9,
 
-  // noise (noise deck, DSB estimate; model bench, tt)
+  // noise (noise deck, DSB estimate)
   parameter real NF_DB          = 7.69,
 
-  // bias nodes (operating point; model bench, tt)
-  parameter real VCM_V          = 0.30,
-  parameter real VREF_N_V       = 0.55,
-  parameter real VREF_P_V       = 0.65,
-  parameter real VBIAS_V        = 0.65,
+  // bias nodes (operating point of the path run)
+  parameter real VCM_V          = 0.2951,
+  parameter real VREF_N_V       = 0.2569,
+  parameter real VREF_P_V       = 0.6160,
+  parameter real VBIAS_V        = 0.6399,
 
   parameter real F_LO_HZ        = 1.0e9,
   parameter real RS_OHM         = 100.0,     // differential source
