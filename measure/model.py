@@ -118,7 +118,9 @@ def conversion(duty):
 
 def gain(zt_if, zbb, ron, duty):
     """Conversion gain, available source voltage to differential output: 2 c1 |Z_T| / |R + 2 D Z_BB|,
-    R = R_S + 2 R_on. At D = 1/4 this is the harmonic-shunt result of the N-path literature."""
+    R = R_S + 2 R_on, from the charge each path takes from the source in its pulses. At D = 1/4 it equals
+    the form with the harmonic re-radiation loss as a shunt of 0.81/0.19 R across (4/pi^2) Z_BB ("N-path
+    Receivers and Filters: From RF to mmWave", section 1.2)."""
     return 2.0 * conversion(duty) * zt_if / abs(RS_OHM + 2.0 * ron + 2.0 * duty * zbb)
 
 

@@ -56,7 +56,9 @@ module rx_model #(
   localparam real C1_Q = 2.0 * $sin(PI * DUTY_Q) / PI;
   localparam real THETA_Q = 2.0 * PI * F_LO_HZ * SKEW_Q_S;
 
-  // source, switches and baseband node: I = c1 e / (R + 2 D Z_BB), R = R_S + 2 R_on
+  // source, switches and baseband node: I = c1 e / (R + 2 D Z_BB), R = R_S + 2 R_on.
+  // At D = 1/4 this holds the harmonic re-radiation loss ("N-path Receivers and Filters: From RF to
+  // mmWave", section 1.2) as a shunt of 0.81/0.19 R across (4/pi^2) Z_BB.
   localparam real R_LOOP = RS_OHM + 2.0 * RON_OHM;
   localparam real DEN_I = $sqrt((R_LOOP + 2.0 * DUTY_I * ZBB_RE_OHM) ** 2 + (2.0 * DUTY_I * ZBB_IM_OHM) ** 2);
   localparam real DEN_Q = $sqrt((R_LOOP + 2.0 * DUTY_Q * ZBB_RE_OHM) ** 2 + (2.0 * DUTY_Q * ZBB_IM_OHM) ** 2);
