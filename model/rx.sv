@@ -56,7 +56,8 @@ module rx_model #(
   localparam real C1_Q = 2.0 * $sin(PI * DUTY_Q) / PI;
   localparam real THETA_Q = 2.0 * PI * F_LO_HZ * SKEW_Q_S;
 
-  // source, switches and baseband node: I = c1 e / (R + 2 D Z_BB), R = R_S + 2 R_on.
+  // source, switches and baseband node: i = c1 e / |R + 2 D Z_BB|, R = R_S + 2 R_on, e the EMF (twice
+  // the available envelope).
   // At D = 1/4 this holds the harmonic re-radiation loss ("N-path Receivers and Filters: From RF to
   // mmWave", section 1.2) as a shunt of 0.81/0.19 R across (4/pi^2) Z_BB.
   localparam real R_LOOP = RS_OHM + 2.0 * RON_OHM;
