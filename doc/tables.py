@@ -7,6 +7,7 @@ doc/datasheet.md between the two marker lines. The run is named by --run and pri
 
 import argparse
 import csv
+import glob
 import json
 import os
 import re
@@ -41,21 +42,20 @@ def load_config(path):
     return merged
 
 
-def basis(bench, kind):
-    """Whether a bench's figure is schematic, extracted or model."""
+def basis(bench, kind, spec_dir):
+    """Whether a bench's figure is schematic, extracted or model, from the cells its runs simulated."""
     if bench["name"] in MODEL_BENCHES:
         return MODEL_BENCHES[bench["name"]]
     if bench["name"] in LOGIC_BENCHES:
         return LOGIC_BENCHES[bench["name"]]
     if kind == "analog":
         return "extracted"
-    if "deck" in bench:
-        with open(os.path.join(ROOT, bench["deck"])) as handle:
-            text = handle.read()
-        with_core = "tia_core" in text or "rx_top.sp" in text
-    else:
-        with_core = "tia_core" in bench.get("cell", [])
-    return "schematic, tia_core extracted" if with_core else "schematic"
+    runs = sorted(glob.glob(os.path.join(spec_dir, bench["name"], "*", "cells.spice")))
+    if not runs:
+        raise TableError(f"no run of bench {bench['name']} under {spec_dir}")
+    with open(runs[0]) as handle:
+        cells = handle.read()
+    return "schematic, tia_core extracted" if "tia_core, extracted" in cells else "schematic"
 
 
 def limit_text(row):
@@ -67,6 +67,8 @@ def limit_text(row):
     text = " and ".join(parts)
     if row.get("statistic"):
         text = f"{row['statistic']} {text}"
+    if row.get("unit"):
+        text = f"{text} {row['unit']}"
     return text + (" (stretch)" if row.get("stretch") else "")
 
 
@@ -101,6 +103,13 @@ def worst(row, found):
     return min(found, key=lambda item: item[1])
 
 
+def status(row, value):
+    met = row.get("min", value) <= value <= row.get("max", value)
+    if met:
+        return "met"
+    return "missed (stretch, gates nothing)" if row.get("stretch") else "missed"
+
+
 def typical(found):
     for where, value in found:
         if where == "tt":
@@ -109,25 +118,26 @@ def typical(found):
 
 
 def table_lines(configs, build):
-    lines = ["| parameter | limit | typical (tt) | worst | where | basis |",
-             "|---|---|---|---|---|---|"]
+    lines = ["| row | parameter | limit | typical (tt) | worst | where | basis | status |",
+             "|---|---|---|---|---|---|---|---|"]
     for name, path, kind in configs:
         config = load_config(path)
         benches = {bench["name"]: bench for bench in config["bench"]}
-        values = read_values(os.path.join(build, name, "spec", "values.csv"))
+        spec_dir = os.path.join(build, name, "spec")
+        values = read_values(os.path.join(spec_dir, "values.csv"))
         for row in config["spec"]:
             bench = benches.get(row["figure"].split(".")[0])
             if bench is None:
                 raise TableError(f"row {row['name']}: no bench for figure {row['figure']}")
-            unit = row.get("unit", "")
+            unit = (" " + row["unit"]) if row.get("unit") else ""
             found = values.get(row["name"])
             if not found:
-                lines.append(f"| {row['about']} | {limit_text(row)} {unit} | | not measured | | "
-                             f"{basis(bench, kind)} |")
+                lines.append(f"| {row['name']} | {row['about']} | {limit_text(row)} | | | | | not measured |")
                 continue
             where, value = worst(row, found)
-            lines.append(f"| {row['about']} | {limit_text(row)} {unit} | {typical(found)} | "
-                         f"{fmt(value)} {unit} | {where} | {basis(bench, kind)} |")
+            lines.append(f"| {row['name']} | {row['about']} | {limit_text(row)} | {typical(found)} | "
+                         f"{fmt(value)}{unit} | {where} | {basis(bench, kind, spec_dir)} | "
+                         f"{status(row, value)} |")
         report_path = os.path.join(build, name, "report.json")
         if config["goal"]:
             with open(report_path) as handle:
@@ -136,8 +146,9 @@ def table_lines(configs, build):
                 value = figures.get(goal["figure"])
                 if value is None:
                     raise TableError(f"{report_path} has no figure {goal['figure']}")
-                lines.append(f"| {goal['figure']} (worst corner plus three sigma of mismatch) | "
-                             f"{limit_text(goal)} | | {fmt(value)} | goal | schematic, tia_core extracted |")
+                lines.append(f"| {goal['figure']} | worst corner plus three sigma of LO and path mismatch | "
+                             f"{limit_text(goal)} | | {fmt(value)} | goal | schematic, tia_core extracted | "
+                             f"{status(goal, value)} |")
     return lines
 
 

@@ -1,10 +1,11 @@
-"""Draws the PNG plots of this folder from the rx and lo_mc records of a sign-off run (default
+"""Draws the PNG plots of this folder from the rx, lo_mc and model records of a sign-off run (default
 build/signoff/humiq); they are generated files. matplotlib is in requirements-plot.txt."""
 
 import os
 import sys
 
 import matplotlib
+import numpy as np
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
@@ -13,10 +14,38 @@ sys.path.insert(0, os.path.join(HERE, "..", "..", "measure"))
 from records import MeasureError, read_wrdata  # noqa: E402
 
 
+def if_response(path):
+    """The I path's transimpedance from the transistors' .ac against the model's one-pole response."""
+    with open(path) as handle:
+        header = handle.readline().split()
+    columns = ("freq_hz", "zt_transistors_db", "zt_transistors_deg", "zt_model_db", "zt_model_deg")
+    if tuple(header) != columns:
+        raise MeasureError(f"{path}: columns {header}, expected {list(columns)}")
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] < 10 or data.shape[1] != len(columns) or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: {data.shape[0]} rows, or a value that is not a number")
+    freq = data[:, 0] / 1e6
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), dpi=100, sharex=True)
+    top.semilogx(freq, data[:, 1], label="transistors (.ac of the I path)")
+    top.semilogx(freq, data[:, 3], "--", label="model")
+    top.set_ylabel("dB ohm")
+    top.set_title("IF response, tt, tia_core extracted: path transimpedance", fontsize=9)
+    top.legend(fontsize=8, loc="lower left")
+    for column, style in ((2, "-"), (4, "--")):
+        bottom.semilogx(freq, np.degrees(np.unwrap(np.radians(data[:, column]))), style)
+    bottom.set_ylabel("deg")
+    bottom.set_xlabel("IF (MHz)")
+    for ax in (top, bottom):
+        ax.grid(alpha=0.3, which="both")
+    fig.tight_layout()
+    fig.savefig(os.path.join(HERE, "if_response_tt.png"))
+
+
 def main():
     run = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/humiq"
     rx = os.path.join(run, "spec", "rx", "tt", "rx.dat")
     lo = os.path.join(run, "spec", "lo_mc", "tt", "lo.dat")
+    response = os.path.join(run, "spec", "model", "tt", "if_response.dat")
     try:
         rec = read_wrdata(rx)
         t = rec.scale
@@ -45,7 +74,9 @@ def main():
         ax.grid(alpha=0.3)
         fig.tight_layout()
         fig.savefig(os.path.join(HERE, "lo_pulses_tt.png"))
-    except MeasureError as err:
+
+        if_response(response)
+    except (MeasureError, OSError, ValueError) as err:
         sys.exit(f"make_plots: {err}")
 
 

@@ -1,0 +1,217 @@
+# Humiq datasheet
+
+Humiq is a 1 GHz mixer-first I/Q receiver front end for a low-power radio SoC, in IHP SG13G2 at 1.2 V.
+A differential 4-path passive mixer, driven by 25 % LO pulses that are retimed by the 2 GHz clock, feeds
+two fully differential transimpedance amplifiers. I/Q matching is held to 0.3 dB and 2 degrees without
+calibration, so the baseband can demodulate 16-QAM with no image correction. A self-test sequencer, an
+8:1 test multiplexer and a buffer on the 3.3 V I/O supply let a production tester read the channel
+outputs and the bias nodes at one pin.
+
+## Block diagram
+
+```
+ CLKP,CLKN 2 GHz ---+   LO_EN
+                     |     |
+              +------v-----v-------------------------------+
+              | lo_gen  CLKP and CLKN buffers, /2 divider,  |
+              |         retiming AND, inverter drivers      |
+              +--lo0-----lo90-----lo180-----lo270----------+
+                  |       |        |         |
+ RFP ---+   +-----v-------v--------v---------v----+        +----------------------------+
+ 100 ohm|-->| mixer  8 NMOS switches, C_BB1       |--BBI-->| tia_core  TIA-I, TIA-Q     |--> OUTIP, OUTIN
+ RFN ---+   |                                     |--BBQ-->| R_B, C_BB2, Miller OTA,    |--> OUTQP, OUTQN
+            +-------------------------------------+        | R_F||C_F, CMFB, TST short  |
+                                                           +----------------------------+
+ +-------------------------+  IB, VCM                                 ^
+ | bias  beta multiplier,  |--------------------------------------------+
+ | start-up, VCM, IB_BUF   |---- IB_BUF ---------------+
+ +-------------------------+                           |
+ OUTIP..OUTQN, VCM, VREF_N, VREF_P, VBIAS --> tmux 8:1 --v--> testbuf (VDDIO) --> ATEST
+                                               SEL[7:0]       BUF_EN
+ seq (CLK10M, RST_N, START) --> LO_EN, TST, BUF_EN, SEL[7:0], STROBE, DONE
+```
+
+## Pins
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| RFP, RFN | input | RF, DC at VCM | differential RF input, 100 ohm; must be AC-coupled or floating (a balun's secondary), because the pins sit at VCM through the switches |
+| CLKP, CLKN | input | VDD | differential 2 GHz clock, rail to rail; the LO is 1 GHz |
+| OUTIP, OUTIN | output | VDD, common mode VCM | differential I baseband output |
+| OUTQP, OUTQN | output | VDD, common mode VCM | differential Q baseband output |
+| ATEST | output | VDDIO | test buffer output; high impedance while BUF_EN is low |
+| CLK10M | input | VDD | 10 MHz sequencer clock |
+| RST_N | input | VDD | asynchronous reset of the sequencer, active low |
+| START | input | VDD | starts a self-test run on its rising edge |
+| STROBE | output | VDD | high for the one CLK10M cycle in which the tester samples ATEST |
+| DONE | output | VDD | high from the end of a self-test run until the next run starts |
+| LO_EN, TST, BUF_EN, SEL[7:0] | internal | VDD | driven by the sequencer (see Self-test) |
+| VDD | supply | | core supply, 1.2 V |
+| VDDIO | supply | | I/O supply for the test buffer, 3.3 V |
+| VSS | supply | | ground |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| core supply VDD | 1.08 | 1.2 | 1.32 | V |
+| I/O supply VDDIO | 3.0 | 3.3 | 3.6 | V |
+| ambient temperature | -20 | 27 | 85 | C |
+| clock frequency (CLKP, CLKN) | | 2.0 | | GHz |
+| clock duty cycle at the CLKP/CLKN crossing | 49.5 | 50 | 50.5 | % |
+| CLKP/CLKN skew | -5 | 0 | 5 | ps |
+| clock edges (10 to 90 %), 50 ohm source per side | | 30 | | ps |
+| CLK10M frequency | | 10 | | MHz |
+| RF source impedance, differential | | 100 | | ohm |
+| load on each baseband output | | 0.5 | | pF |
+| load on ATEST | | 20 pF parallel 10 kohm | | |
+
+The clock limits follow from the section Clock requirements.
+
+## Electrical characteristics
+
+The table is written by doc/tables.py from the records of one sign-off run, named above it. Every row is
+judged at the corners tt (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 85 C), cold (ss, 1.08 V, -20 C) and fast
+(ff, 1.32 V, -20 C) unless its where column says otherwise; "worst" is the worst value over those
+corners. The basis says whether a figure comes from the schematic, from tia_core's extracted layout in
+place of its schematic, or from the model. Rows marked stretch gate nothing.
+
+<!-- electrical table: written by doc/tables.py from a sign-off run; not edited by hand -->
+<!-- end of electrical table -->
+
+## Clock requirements
+
+Every LO edge is taken from the 2 GHz clock: lo0 and lo180 are the CLKP high times and lo90 and lo270 the
+CLKN high times. The divider only selects which pulse passes, so its own skew never reaches the I/Q
+phase. Two properties of the clock do reach it. A duty cycle away from 50 % widens the I pulses and
+narrows the Q pulses (or the reverse), which is gain imbalance. Skew between CLKP and CLKN moves the Q
+pulse centres against the I centres, which is phase imbalance.
+
+The whole receiver (rx deck, tt, tia_core extracted, the other blocks schematic) was run with each
+clock error alone (`make clock`; run of 2026-12-22, 02:44 to 03:05 UTC):
+
+| clock | gain imbalance | phase imbalance | sideband rejection | conversion gain |
+|---|---|---|---|---|
+| 50 %, no skew (the sign-off run) | CLOCK_NOMINAL |
+| 49 % duty | 0.174 dB | 0.013 deg | 40.0 dB | 22.24 dB |
+| 51 % duty | 0.175 dB | 0.030 deg | 39.9 dB | 22.42 dB |
+| CLKN 5 ps late | 0.012 dB | 0.144 deg | 56.9 dB | 22.34 dB |
+| CLKN 5 ps early | 0.011 dB | 0.162 deg | 56.3 dB | 22.33 dB |
+
+The gain imbalance grows by about 0.175 dB for each 1 % of duty error. Three sigma of the mismatch of the
+LO generator and of the two paths take 0.188 dB of the 0.3 dB gain imbalance limit (30 samples at tt,
+the sign-off run named in the electrical table), so the duty cycle must stay within 50 +/- 0.5 %, which
+costs at most 0.088 dB. Skew costs about 0.03 deg a ps at tt and at most 0.052 deg a ps at any corner
+(row lo_skew_sensitivity), so 5 ps costs at most 0.26 deg of the 2 degree phase limit.
+
+## Power-up
+
+No power-up sequence is needed. The bias block has its own start-up circuit, and the TIA bias currents
+and VCM settle within 5 % after VDD settles, for supply ramps of 0.1 to 100 us, within the time of row
+bias_startup. Both TIAs return to VCM from any state, bias running, within the time of row tia_recover.
+The LO divider has no reset, and LO_EN is taken asynchronously, so the first and last LO pulse after
+LO_EN changes may be a runt.
+
+The sequencer must be reset (RST_N low for at least one CLK10M cycle) after VDD settles. In reset and
+idle it holds the receiver in receive mode: LO_EN high, TST, BUF_EN and SEL low.
+
+## Receive mode
+
+In receive mode LO_EN is high, TST is low and the test path is off: SEL is all zero, so every
+multiplexer gate is open, and BUF_EN is low, so ATEST is high impedance and the buffer draws no VDDIO
+current. The RF tone at f_LO + f_IF appears at the outputs as I = cos and Q = sin of the IF, so
+I + jQ carries +f_IF; a tone below the LO gives -f_IF.
+
+## Self-test
+
+A run of the self-test sequencer measures, through ATEST, the four TIA outputs with their inputs shorted
+(the offset of each channel times the self-test noise gain), VCM, the bias references VREF_N and VREF_P,
+and the gate of the TIA bias bank. It needs only CLK10M and START. The 2 GHz clock may stop (held at
+either level) while LO_EN is low, because every LO phase is then held low.
+
+### Sequence
+
+Cycle 0 is the CLK10M edge that first sees START high after it was low. The settling count N is a
+parameter of the sequencer, 25 cycles (2.5 us) in this design.
+
+| cycle | LO_EN | TST | BUF_EN | SEL | STROBE | DONE |
+|---|---|---|---|---|---|---|
+| idle | 1 | 0 | 0 | 0 | 0 | 0 after reset, 1 after a run |
+| 0 | 1 | 1 | 0 | 0 | 0 | 0 |
+| 1 to 25 (buffer wakes) | 0 | 1 | 1 | 0 | 0 | 0 |
+| 26 + 26 k to 50 + 26 k (input k settles) | 0 | 1 | 1 | input k | 0 | 0 |
+| 51 + 26 k (strobe of input k) | 0 | 1 | 1 | input k | 1 | 0 |
+| 234 | 1 | 1 | 0 | 0 | 0 | 0 |
+| 235 | 1 | 0 | 0 | 0 | 0 | 0 |
+| 236 and later | 1 | 0 | 0 | 0 | 0 | 1 |
+
+k runs from 0 to 7. TST closes one cycle before LO_EN falls and opens one cycle after LO_EN rises, so
+the TIAs never see the LO running with their inputs shorted. A run takes 236 cycles (23.6 us). START
+must meet the setup time of the sequencer's flip-flops to CLK10M. Holding START high, or pulsing it
+during a run, starts nothing; a new run needs START low for at least one cycle and then high.
+
+### Tester procedure
+
+1. Apply VDD and VDDIO, run CLK10M, hold RST_N low for at least one CLK10M cycle, and release it.
+   CLKP and CLKN may run or stand still. Load ATEST with no more than 20 pF and no less than 10 kohm.
+2. Hold START low over one rising CLK10M edge, then high. The first rising edge that sees it high is
+   edge 0.
+3. Sample ATEST at each rising CLK10M edge that ends a STROBE cycle (the edge at which STROBE falls):
+   edges 52 + 26 k for input k, k = 0 to 7. Each input has then settled for 26 cycles (2.6 us), and its
+   select is still held at that edge.
+4. Check that DONE is high from edge 236, and judge the eight readings against the limits below.
+
+| step | edge | node | reads | tt | range over the corners | limit |
+|---|---|---|---|---|---|---|
+| 1 | 52 | OUTIP | I TIA output, inputs shorted | 0.2848 V | 0.2512 to 0.2935 V | 0.20 to 0.35 V |
+| 2 | 78 | OUTIN | I TIA output, inputs shorted | 0.2848 V | 0.2512 to 0.2935 V | 0.20 to 0.35 V |
+| 3 | 104 | OUTQP | Q TIA output, inputs shorted | 0.2848 V | 0.2512 to 0.2935 V | 0.20 to 0.35 V |
+| 4 | 130 | OUTQN | Q TIA output, inputs shorted | 0.2848 V | 0.2512 to 0.2935 V | 0.20 to 0.35 V |
+| 5 | 156 | VCM | common-mode reference | 0.2951 V | 0.2176 to 0.3171 V | 0.16 to 0.37 V |
+| 6 | 182 | VREF_N | bias NMOS reference | 0.2569 V | 0.2471 to 0.3155 V | 0.19 to 0.37 V |
+| 7 | 208 | VREF_P | bias PMOS reference | 0.6160 V | 0.4623 to 0.7783 V | 0.41 to 0.83 V |
+| 8 | 234 | VBIAS | gate of the TIA tail bank | 0.6399 V | 0.5035 to 0.7870 V | 0.45 to 0.84 V |
+| 2 - 1 | | OUTIN - OUTIP | I offset times the self-test noise gain | 0 | | within +/- 27 mV |
+| 4 - 3 | | OUTQN - OUTQP | Q offset times the self-test noise gain | 0 | | within +/- 27 mV |
+
+The tt and corner figures are the selftest bench's readings at tt, slow, cold and fast
+(`signoff sim signoff/humiq.toml selftest --corner tt,slow,cold,fast`, 2026-12-22 at 03:17 UTC; tia_core
+extracted, the other blocks schematic, no mismatch). Every reading was within 0.0073 mV of its node at
+every corner. The single-ended limits are the range over the corners widened by 50 mV at each end, for
+mismatch, the buffer's own error (row buffer_error) and supplies between the corners. The difference of
+two readings of one channel holds its offset times the self-test noise gain, which is 13.6 to 17.3 over
+the corners (model bench, tia_offset deck with its .ac), and the buffer's offset cancels in it. 27 mV is
+2 mV at the input at the lowest gain, the specification's limit for one sigma of offset and seven times
+the sigma of this design (row tia_offset_sigma), so the difference limits screen gross faults and not
+the normal spread.
+
+Each select shares the charge on the multiplexer output and the buffer input with the node it selects.
+At tt VREF_P was pulled by 179 mV, OUTIP (the first select, after the output was left open) by 65 mV
+and VREF_N by 14 mV; every node was back within 0.01 mV of its final value 0.61 us after its select,
+well inside the 2.6 us before the reading.
+
+## Model
+
+A real-number SystemVerilog model of the receiver (model/rx.sv, for Icarus) carries the conversion gain,
+the IF pole, the I/Q imbalance, the offset and the noise of each path, with parameters taken from block
+simulations at one corner. Its equations and parameters are set out in doc/model.md. The model bench
+computes the conversion gain from those parameters and compares it with a whole-receiver transient at the
+same corner (row model_gain_agreement). The 16-QAM EVM row runs the model with each mismatch sample's LO
+and path imbalance, 1024 symbols at 20 MBd and -40 dBm, with the mean removed and no image correction.
+The model's IF response follows one pole. It matches the transistors' magnitude within about 0.1 dB up to
+60 MHz, while the transistor path has more phase above 10 MHz (-17.7 deg against -11.4 deg at 10 MHz).
+
+## Plots
+
+![I and Q outputs at tt](plots/rx_iq_tt.png)
+
+![LO phases at tt](plots/lo_pulses_tt.png)
+
+![IF response at tt, model against transistors](plots/if_response_tt.png)
+
+![tia_core as drawn](plots/tia_core_layout.png)
+
+The first three are drawn by doc/plots/make_plots.py from the rx, lo_mc and model records of the
+sign-off run named in the electrical table (tt; tia_core extracted, lo_gen schematic). The drawn core is
+drawn by layout/plot.py (`make layout-plot`): the I TIA above the bias bank, the Q TIA mirrored below
+it, the input pairs and the bank as common-centroid arrays, C_BB2 and C_F at the ends; 273 by 695 um.
