@@ -198,3 +198,9 @@ bench and corner named.
   before its noise change): bias_startup read 0.56 us at cold on the 0.1 us ramp, against 0.20 us with
   it. The beta multiplier leaves its zero state in the simulation without help, so the startup bench does
   not show that the start-up device is needed (signoff/pending, startup_zero_state).
+- **The first LO driver's n and p widths swapped were not caught** (lo_mc, every corner, schematic, no
+  mismatch): the slip narrows the LO pulses (147 ps at slow through VDD/2, against 237 ps), so the gap
+  through 0.7 V grew to 38 to 116 ps and lo_nonoverlap, a lower bound, still passed. The narrower pulses
+  would only show in the conversion gain, a whole-receiver row. The planted fault swaps the second
+  driver's widths instead, which widens the pulses into an overlap (-48 ps at cold), so lo_nonoverlap
+  fails at every corner in about 35 s a corner.
