@@ -53,8 +53,10 @@ def main():
 
     command = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={LOGIC}/config.mk",
                f"WORK_HOME={work}", "NUM_CORES=2"]
+    # Yosys's abc can hang under a long TMPDIR when TERM is unset, as it is in CI
+    env = dict(os.environ, TMPDIR="/tmp")
     with open(work / "flow.log", "w") as log:
-        status = subprocess.run(command, cwd=work, stdout=log, stderr=subprocess.STDOUT).returncode
+        status = subprocess.run(command, cwd=work, env=env, stdout=log, stderr=subprocess.STDOUT).returncode
     if status:
         fail(f"the flow stopped with status {status} (log in {work / 'flow.log'})")
 
