@@ -5,7 +5,10 @@ differential 4-path passive mixer with 25 % non-overlapping LO phases feeds two 
 transimpedance amplifiers; its main figure is I/Q matching without calibration, 0.3 dB and 2 degrees, so
 that the baseband can demodulate 16-QAM with no image correction. Every LO edge is retimed by the 2 GHz
 bench clock, so the divider's own skew never reaches the I/Q phase. A production tester reads the channel
-outputs and bias nodes through an on-chip test multiplexer and a buffer on the 3.3 V I/O supply.
+outputs and bias nodes through an on-chip test multiplexer and a buffer on the 3.3 V I/O supply, stepped
+by a self-test sequencer in SystemVerilog. A real-number model of the receiver carries gain, IF pole,
+offset, noise and I/Q imbalance for records too long for the transistors. doc/datasheet.md is the
+datasheet, with the clock's allowances and the tester procedure.
 
 ## Block diagram
 
@@ -30,6 +33,7 @@ outputs and bias nodes through an on-chip test multiplexer and a buffer on the 3
  +-------------------------+                         |
  OUTIP..OUTQN, VCM, bias nodes --> tmux 8:1 lv TG ---v--> testbuf (VDDIO, hv PMOS-in class AB) --> ATEST
                                    SEL[7:0] one-hot       BUF_EN through a level shifter
+ seq (SystemVerilog, CLK10M, START): LO_EN, TST, BUF_EN, SEL[7:0], STROBE, DONE
 ```
 
 ## Results
@@ -109,6 +113,7 @@ common-centroid arrays, C_BB2 and C_F at the ends; 273 by 695 um.
     make crossings    # each block's shortest benches at the crossings of crossings/humiq.toml (not in CI)
     make mismatch     # lo_mc, path_mc and tia_offset with 300 and 30 samples at tt (not in CI)
     make noise-split  # the noise shares of the schematic's devices (not in CI)
+    make clock        # rx at tt with 49 % and 51 % clock duty and +-5 ps of CLKP/CLKN skew (not in CI)
 
 `make test` is what CI runs (.ci/run installs the Python packages into .venv in the clone first). It fails
 on SIGNOFF FAIL or ERROR. The last line of `signoff run` decides: only **SIGNOFF PASS** is signed off;
@@ -119,6 +124,10 @@ SIGNOFF OPEN means that everything failing stands in signoff/pending, which `mak
 - ngspice (45 here), with the kit's OSDI models;
 - the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk/ihp-sg13g2`);
 - KLayout (0.30 here), which draws tia_core with the kit's PCells;
+- Icarus Verilog (13 here; .ci/run installs Debian's where none is on PATH), for the model, the
+  sequencer's testbench and, through ngspice's d_cosim (ivlng), the self-test run;
+- Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts with the ihp-sg13g2 platform under
+  `$FLOW_HOME` (`/opt/orfs/flow`), for the sequencer's stock flow;
 - `signoff`, the project's sign-off command (`signoff help`): it runs the benches at the corners of the
   specification with fixed-seed mismatch, holds each figure to the locked limits, and makes tia_core's
   DRC, LVS and extraction;
@@ -130,13 +139,15 @@ SIGNOFF OPEN means that everything failing stands in signoff/pending, which `mak
 |---|---|
 | cells/ | one block a file, hand-written SPICE: lo_gen, mixer, tia (included by tia_core), tia_core, bias, tmux, testbuf |
 | top/rx_top.sp | the whole receiver with estimated wire loads between the blocks; an include of the benches |
-| benches/ | plain ngspice decks, one for each bench of the specification and of the project's own rows; opened.py runs a deck on tia_core with a net opened inside it (the loop probe and the noise-gain copy), netlist.py reads and flattens subcircuits |
-| measure/ | the Python that turns a deck's record into figures (rx, lo, loop, startup) |
+| benches/ | plain ngspice decks, one for each bench of the specification and of the project's own rows; opened.py runs a deck on tia_core with a net opened inside it (the loop probe and the noise-gain copy), netlist.py reads and flattens subcircuits; model.py, model_evm.py and blocks.py are the model's command benches and the block runs they share; cosim.py compiles the sequencer and runs the self-test deck |
+| model/ | rx.sv, the real-number receiver model; rx_drive.sv, its driver in the model benches; tmux.sv and testbuf.sv, the multiplexer and buffer for the sequencer's testbench |
+| logic/ | seq.sv, the self-test sequencer; seq_tb.sv, its self-checking testbench around the model; flow.py with config.mk and seq.sdc, the stock OpenROAD flow at the slow and fast corners |
+| measure/ | the Python that turns a deck's record into figures (rx, lo, loop, startup, model, selftest) |
 | layout/ | tia_core.py (the drawn core, from the kit's PCells), reduce.py (its extracted netlist for simulation), plot.py (its picture) |
 | tests/ | pytest tests of measure/ on synthetic records; tests/cases holds generated bad records, tests/faults the planted faults |
 | signoff/ | humiq.toml (the receiver), tia_core.toml (the drawn core alone: DRC, LVS, core_offset), the locked limits (unchanged copies), pending |
 | crossings/ | humiq.toml: the receiver's configuration with the crossing corners added, run by `make crossings` only |
-| doc/ | design_review.rst (the review table), failures.md (design failures, cause and fix), crossings.md (crossings and 300-sample mismatch), rx_runtime.md (the cost of the rx run), plots/ |
+| doc/ | datasheet.md (with tables.py, which writes its electrical table from a sign-off run), model.md (the model's equations and parameters), design_review.rst (the review table), failures.md (design failures, cause and fix), crossings.md (crossings and 300-sample mismatch), rx_runtime.md (the cost of the rx run), plots/ |
 
 ## CI time
 
