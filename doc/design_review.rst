@@ -100,12 +100,14 @@ each with the run that made it.
      - serious
      - at most eight whole-receiver transients, each <= 10 CPU-minutes at its slowest corner; no fault
        reruns a whole-receiver bench
-     - the CPU-minutes that .ci/run prints; rx timed at tt before and after in doc/rx_runtime.md
+     - the CPU-minutes that .ci/run prints (142.1 in the run named in the README); rx timed at tt
+       before and after in doc/rx_runtime.md; the model bench's receiver run stops after 160 ns
    * - D4
      - LO widths at VDD/2 overstate the model's gain at slow
      - minor
      - the model takes widths through 0.7 V; lo_mc keeps VDD/2 for the I/Q ratio
-     - row model_gain_agreement at slow; the model is not built (signoff/pending)
+     - row model_gain_agreement at every corner, slow included (0.28 dB there in the run named in the
+       README)
    * - D5
      - a slip patched into cells/tia.sp no longer reaches the rows once the core is drawn
      - minor

@@ -39,13 +39,13 @@ datasheet, with the clock's allowances and the tester procedure.
 ## Results
 
 The figures below come from `signoff run signoff/humiq.toml` and `signoff run signoff/tia_core.toml`, as
-`make test` ran them through .ci/run in a fresh clone with an empty HOME on 2026-12-22 (01:47 to 02:05
-UTC): typical, slow, cold and fast corners, 30 fixed-seed mismatch samples where a row asks for them, in
-ngspice 45 with the kit's models. tia_core is its drawn layout, extracted by Magic and reduced to the
-schematic's unit devices (layout/reduce.py); every other block is its schematic, with the estimated wire
-loads of top/rx_top.sp. The receiver's verdict was SIGNOFF OPEN, the six open rows being the model and the
-sequencer, which are not built (signoff/pending); tia_core's was SIGNOFF PASS. "Worst" is the worst value
-over the row's corners, with the corner in brackets. Nothing here comes from the model.
+`make test` ran them through .ci/run in a fresh clone of commit 7124f55 with an empty HOME on 2026-12-22
+(03:28 to 03:55 UTC): typical, slow, cold and fast corners, 30 fixed-seed mismatch samples where a row
+asks for them, in ngspice 45 with the kit's models. tia_core is its drawn layout, extracted by Magic and
+reduced to the schematic's unit devices (layout/reduce.py); every other block is its schematic, with the
+estimated wire loads of top/rx_top.sp. Both verdicts were **SIGNOFF PASS**. "Worst" is the worst value
+over the row's corners, with the corner in brackets. The datasheet's electrical table (doc/datasheet.md)
+lists every row of the same run.
 
 | row of the specification | limit | worst (where) | basis | status |
 |---|---|---|---|---|
@@ -61,11 +61,19 @@ over the row's corners, with the corner in brackets. Nothing here comes from the
 | TIA loop phase margin, differential / common mode, three loadings | >= 45 deg | 55.7 / 53.6 deg (cold) | extracted | met |
 | test buffer loop phase margin into 20 pF and 10 kohm | >= 45 deg | 66.6 deg (cold) | schematic | met |
 | bias start-up after the supply settles, 0.1 and 100 us ramps | <= 2 us | 0.29 us (slow, 0.1 us ramp) | TIAs extracted | met |
+| model conversion gain against the whole-receiver transient, same corner | <= 0.5 dB | 0.28 dB (slow); 0.17 dB at tt | model from block runs (TIAs extracted) against TIAs extracted | met |
+| sequencer testbench failures / outputs unknown after reset | 0 / 0 | 0 / 0 | RTL in Icarus, around the model | met |
+| sequencer slack at slow and fast with a 5 % derate, setup / hold | >= 0 ns | 77.75 / 0.11 ns | routed netlist, stock OpenROAD flow | met |
+| sequencer routing violations | 0 | 0 | routed netlist | met |
 | tia_core DRC, LVS (signoff/tia_core.toml) | zero errors, match | zero, match | drawn | met |
-| model gain against the transistors | <= 0.5 dB | not built | | open (signoff/pending) |
-| sequencer bench, reset test, slack, routing | 0 failures, 0 unknowns, >= 0 ns, 0 violations | not built | | open (signoff/pending) |
 | stretch: DSB noise figure, estimated from .noise | <= 8 dB | 9.09 dB (slow); 7.69 dB at tt | TIAs extracted | missed at slow (gates nothing; signoff/pending) |
-| stretch: 16-QAM EVM from the model | <= 3 % | not built | | open |
+| stretch: 16-QAM EVM from the model, 3 sigma of 30 samples | <= 3 % | 0.93 % | model, each sample's LO and path runs | met |
+
+The model's gain reads high at every corner: 22.51 against 22.33 dB at tt, 21.83 against 21.55 dB at
+slow, 22.10 against 21.87 dB at cold and 22.41 against 22.24 dB at fast. Its equations and parameters are
+in doc/model.md. Its one-pole IF response holds the transistors' magnitude within about 0.1 dB up to
+60 MHz but has less phase above 10 MHz (plot below); the 16-QAM record reads each symbol after the pole has
+settled, so that phase does not reach the EVM.
 
 Parts of the imbalance goals: systematic gain and phase imbalance of the whole receiver 0.0016 dB (cold)
 and 0.0102 deg (slow); LO generator mismatch sigma 0.058 dB and 0.31 deg; one switch-and-TIA path sigma
@@ -82,24 +90,29 @@ The project's own rows, from the same run: the buffer woken with the mux already
 fast); CLKP/CLKN skew moves the I/Q phase at most 0.042 deg a ps (cold; limit 0.052, so that 5 ps of skew
 costs at most 0.26 deg); both TIAs leave a state with inputs and outputs at VDD within 0.19 us (cold;
 limit 2 us); the TIA's output common mode in self-test at fast transistors, 1.08 V and 85 C, where the
-quieter TIA first lost it, is 0.263 V (window 0.15 to 0.45 V). The planted faults were caught: the test buffer's Miller capacitors ten times too small fail
-buf_pm, and the input pair's well tied to VDD in layout/tia_core.py fails LVS.
+quieter TIA first lost it, is 0.263 V (window 0.15 to 0.45 V); the self-test run, the whole receiver with
+the sequencer in ngspice through d_cosim, read every node at ATEST within 0.005 mV of the node at tt
+(limit 5 mV). The four planted faults were caught: the test buffer's Miller capacitors ten times too
+small fail buf_pm; the second LO driver's n and p widths swapped widen the LO pulses that the model takes
+into an overlap and fail lo_nonoverlap; a settling count one cycle short fails seq_failures; and the
+input pair's well tied to VDD in layout/tia_core.py fails LVS.
 
 Each block's shortest benches were also run once at the crossings of the corners (slow and cold; fast and
 hot at low supply; passives against transistors), outside CI, with the results in doc/crossings.md.
 
 The clock: the retimed LO makes the I/Q phase independent of the divider's skew, but not of the clock's own
-duty cycle (about 0.27 dB of gain imbalance per 1 % of duty error, from the architecture's budget) nor of
-skew between CLKP and CLKN, which the user must hold within 5 ps.
+duty cycle nor of skew between CLKP and CLKN. At tt 1 % of duty error costs 0.175 dB of gain imbalance and
+5 ps of skew 0.16 deg of phase imbalance (`make clock`), so the datasheet holds the clock to 50 +/- 0.5 %
+and 5 ps.
 
 ![I and Q outputs at tt](doc/plots/rx_iq_tt.png)
 ![LO phases at tt](doc/plots/lo_pulses_tt.png)
+![IF response at tt, model against transistors](doc/plots/if_response_tt.png)
 
-The first two plots are drawn by doc/plots/make_plots.py from the rx and lo_mc records of the .ci/run
-before it (01:27 to 01:44 UTC), which simulated the same circuits and gave the same figures (tt; tia_core
-extracted, lo_gen schematic). The drawn core below is drawn by layout/plot.py (`make layout-plot`):
-the I TIA above the bias bank, the Q TIA mirrored below it, the input pairs and the bank as
-common-centroid arrays, C_BB2 and C_F at the ends; 273 by 695 um.
+These three plots are drawn by doc/plots/make_plots.py from the rx, lo_mc and model records of that run
+(tt; tia_core extracted, lo_gen schematic). The drawn core below is drawn by layout/plot.py
+(`make layout-plot`): the I TIA above the bias bank, the Q TIA mirrored below it, the input pairs and the
+bank as common-centroid arrays, C_BB2 and C_F at the ends; 273 by 695 um.
 
 ![tia_core as drawn](doc/plots/tia_core_layout.png)
 
@@ -151,8 +164,11 @@ SIGNOFF OPEN means that everything failing stands in signoff/pending, which `mak
 
 ## CI time
 
-The whole of .ci/run in that fresh clone took 75.4 CPU-minutes, which it prints at its end (its budget is
-150, so that CI lands within 120 minutes on a 2-core machine), and 18 minutes on 8 cores beside other
-simulations. The rx run, the longest, is set out in doc/rx_runtime.md: with the final TIA's extracted
-core it took 9.8 CPU-minutes at fast (`signoff sim signoff/humiq.toml rx --corner fast -j 1`, timed by
-/usr/bin/time beside the CI run).
+The whole of .ci/run in that fresh clone took 142.1 CPU-minutes, which it prints at its end (its budget
+is 150, so that CI lands within 120 minutes on a 2-core machine), and 26 minutes on 8 cores. Eight
+whole-receiver transients run in it: rx at the four corners and the model bench's 160 ns comparison at
+the four. The rx run, the longest, is set out in doc/rx_runtime.md: with the final TIA's extracted core it
+took 9.8 CPU-minutes at fast (`signoff sim signoff/humiq.toml rx --corner fast -j 1`, timed by
+/usr/bin/time beside a CI run). The model bench took 5.9 to 6.7 CPU-minutes a corner, the self-test run
+about 7, the sequencer's stock flow about 6, and model_evm about 15 CPU-seconds a sample (runs of
+`signoff sim` on single benches, timed by /usr/bin/time).

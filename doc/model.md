@@ -87,7 +87,8 @@ other blocks schematic; CPU time by /usr/bin/time, on an 8-core machine shared w
 | cold | 22.097 | 21.867 | 0.229 | -23.85 | 6.0 |
 | fast | 22.408 | 22.244 | 0.164 | -13.25 | 5.9 |
 
-Every corner meets the 0.5 dB of model_gain_agreement. The model reads high at every corner, most at
+Every corner meets the 0.5 dB of model_gain_agreement. The sign-off run named in the README gave the
+same gain figures at all four corners and 0.93 % for evm_16qam. The model reads high at every corner, most at
 slow. One term that it leaves out is the switch resistance on the LO edges: it takes the static
 resistance over the whole width through 0.7 V.
 
