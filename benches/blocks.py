@@ -8,13 +8,11 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "measure"))
 sys.path.insert(1, os.path.join(ROOT, "benches"))
+import ngspice  # noqa: E402
 from netlist import DeckError  # noqa: E402
 from records import MeasureError, read_wrdata  # noqa: E402
 import model  # noqa: E402
 
-FAILED = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|error:|timestep too small|aborted|interrupted due to error|"
-                    r"no such command|cannot alter|unable to open|undefined parameter|too (few|many) parameters",
-                    re.I)
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*) = ([-+0-9.eE]+|nan|inf)\s*$")
 
 # 2 LO periods give the widths and centres; the 2 ps step moved them by under 0.05 ps against lo_mc's
@@ -46,14 +44,7 @@ class Corner:
     """The run folder, header and netlist of one corner or sample."""
 
     def __init__(self):
-        self.folder = os.environ.get("SIGNOFF_DIR")
-        self.header = os.environ.get("SIGNOFF_HEADER")
-        self.netlist = os.environ.get("SIGNOFF_NETLIST")
-        if not (self.folder and self.header and self.netlist):
-            raise DeckError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run it as a signoff "
-                            "command bench)")
-        with open(self.header) as fh:
-            self.header_text = fh.read()
+        self.folder, self.header, self.netlist = ngspice.signoff_env()
 
     def place(self, name):
         path = os.path.join(self.folder, name)
@@ -62,19 +53,10 @@ class Corner:
 
     def simulate(self, name, title, body):
         """Run one deck in its own folder; the figures it printed, or DeckError when ngspice failed."""
-        folder = self.place(name)
-        deck = os.path.join(folder, "run.sp")
-        with open(deck, "w") as fh:
-            fh.write(f"{title}\n{self.header_text}.include {self.netlist}\n{body}")
-        log = os.path.join(folder, "run.log")
-        with open(log, "w") as out:
-            done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-        with open(log) as fh:
-            text = fh.read()
-        bad = [ln for ln in text.splitlines() if FAILED.search(ln)]
-        if done.returncode or bad:
-            raise DeckError(f"{name}: ngspice failed (exit {done.returncode}): {bad[0].strip() if bad else ''}; "
-                            f"see {log}")
+        try:
+            text = ngspice.run(self.place(name), title, body, self.header, self.netlist)
+        except DeckError as err:
+            raise DeckError(f"{name}: {err}") from err
         return figures(text)
 
 

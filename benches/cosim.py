@@ -3,9 +3,12 @@ runs with the header and the netlist that signoff gives."""
 
 import argparse
 import os
-import re
 import subprocess
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import ngspice  # noqa: E402
+from netlist import DeckError  # noqa: E402
 
 
 class CosimError(Exception):
@@ -29,10 +32,7 @@ def run(command, folder, log):
 
 def main(argv=None):
     args = parse(argv)
-    folder = os.environ.get("SIGNOFF_DIR")
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if not (folder and header and netlist):
-        raise CosimError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run it as a signoff command bench)")
+    folder, header, netlist = ngspice.signoff_env()
 
     sources = [os.path.abspath(path) for path in args.sources]
     for path in sources:
@@ -43,23 +43,14 @@ def main(argv=None):
     if code:
         raise CosimError(f"iverilog failed (exit {code}): {text.strip().splitlines()[-1] if text.strip() else ''}")
 
-    with open(header) as fh:
-        header_text = fh.read()
     with open(args.deck) as fh:
         title, _, body = fh.read().partition("\n")
-    deck = os.path.join(folder, "run.sp")
-    with open(deck, "w") as fh:
-        fh.write(f"{title}\n{header_text}.include {netlist}\n{body}")
-    code, text = run(["ngspice", "-b", deck], folder, os.path.join(folder, "run.log"))
-    bad = [ln for ln in text.splitlines()
-           if re.search(r"^\s*(error|fatal)\b|error:|timestep too small|aborted|time reversal", ln, re.I)]
-    if code or bad:
-        raise CosimError(f"ngspice failed (exit {code}): {bad[0] if bad else 'see run.log'}; see {folder}/run.log")
+    ngspice.run(folder, title, body, header, netlist)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (CosimError, OSError) as err:
+    except (CosimError, DeckError, OSError) as err:
         print(f"cosim: {err}", flush=True)
         sys.exit(2)

@@ -3,10 +3,10 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import ngspice  # noqa: E402
 from netlist import PASSIVES, SUPPLIES, DeckError, flatten, subcircuits, terminals  # noqa: E402
 
 
@@ -88,31 +88,15 @@ def opened_core(netlist, outputs, gates):
 
 def main(argv=None):
     args = parse(argv)
-    folder = os.environ.get("SIGNOFF_DIR")
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if not (folder and header and netlist):
-        raise DeckError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run it as a signoff command bench)")
+    folder, header, netlist = ngspice.signoff_env()
     with open(netlist) as fh:
         netlist_text = fh.read()
-    with open(header) as fh:
-        header_text = fh.read()
     with open(args.deck) as fh:
         title, _, body = fh.read().partition("\n")
     core = opened_core(netlist_text, [n.lower() for n in args.output], [n.lower() for n in args.gate])
     with open(os.path.join(folder, "opened.spice"), "w") as fh:
         fh.write(core)
-    deck = os.path.join(folder, "run.sp")
-    with open(deck, "w") as fh:
-        fh.write(f"{title}\n{header_text}.include {netlist}\n.include opened.spice\n{body}")
-    log = os.path.join(folder, "run.log")
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    with open(log) as fh:
-        text = fh.read()
-    bad = [ln for ln in text.splitlines()
-           if re.search(r"^\s*(error|fatal)\b|error:|timestep too small|aborted", ln, re.I)]
-    if done.returncode or bad:
-        raise DeckError(f"ngspice failed (exit {done.returncode}): {bad[0] if bad else 'see run.log'}; see {log}")
+    text = ngspice.run(folder, title, body, header, netlist, includes=["opened.spice"])
     for line in text.splitlines():
         if re.match(r"^\w+ = [-+0-9.eE]+$", line.strip()):
             print(line.strip())

@@ -152,7 +152,7 @@ SIGNOFF OPEN means that everything failing stands in signoff/pending, which `mak
 |---|---|
 | cells/ | one block a file, hand-written SPICE: lo_gen, mixer, tia (included by tia_core), tia_core, bias, tmux, testbuf |
 | top/rx_top.sp | the whole receiver with estimated wire loads between the blocks; an include of the benches |
-| benches/ | plain ngspice decks, one for each bench of the specification and of the project's own rows; opened.py runs a deck on tia_core with a net opened inside it (the loop probe and the noise-gain copy), netlist.py reads and flattens subcircuits; model.py, model_evm.py and blocks.py are the model's command benches and the block runs they share; cosim.py compiles the sequencer and runs the self-test deck |
+| benches/ | plain ngspice decks, one for each bench of the specification and of the project's own rows; opened.py runs a deck on tia_core with a net opened inside it (the loop probe and the noise-gain copy), netlist.py reads and flattens subcircuits; ngspice.py runs a deck that signoff's header and netlist complete; model.py, model_evm.py and blocks.py are the model's command benches and the block runs they share; cosim.py compiles the sequencer and runs the self-test deck |
 | model/ | rx.sv, the real-number receiver model; rx_drive.sv, its driver in the model benches; tmux.sv and testbuf.sv, the multiplexer and buffer for the sequencer's testbench |
 | logic/ | seq.sv, the self-test sequencer; seq_tb.sv, its self-checking testbench around the model; flow.py with config.mk and seq.sdc, the stock OpenROAD flow at the slow and fast corners |
 | measure/ | the Python that turns a deck's record into figures (rx, lo, loop, startup, model, selftest) |
