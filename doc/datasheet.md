@@ -60,7 +60,7 @@ outputs and the bias nodes at one pin.
 | clock frequency (CLKP, CLKN) | | 2.0 | | GHz |
 | clock duty cycle at the CLKP/CLKN crossing | 49.5 | 50 | 50.5 | % |
 | CLKP/CLKN skew | -5 | 0 | 5 | ps |
-| clock edges (10 to 90 %), 50 ohm source per side | | 30 | | ps |
+| clock edges (0 to 100 % ramps), 50 ohm source per side | | 30 | | ps |
 | CLK10M frequency | | 10 | | MHz |
 | RF source impedance, differential | | 100 | | ohm |
 | load on each baseband output | | 0.5 | | pF |
@@ -71,8 +71,9 @@ The clock limits follow from the section Clock requirements.
 ## Electrical characteristics
 
 The table is written by doc/tables.py from the records of one sign-off run, named above it. Every row is
-judged at the corners tt (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 85 C), cold (ss, 1.08 V, -20 C) and fast
-(ff, 1.32 V, -20 C) unless its where column says otherwise; "worst" is the worst value over those
+judged at the corners tt (tt, 1.2 V, 27 C, VDDIO 3.3 V), slow (ss, 1.08 V, 85 C, passives wcs, VDDIO
+3.0 V), cold (ss, 1.08 V, -20 C, passives wcs, VDDIO 3.0 V) and fast (ff, 1.32 V, -20 C, passives bcs,
+VDDIO 3.6 V) unless its where column says otherwise; "worst" is the worst value over those
 corners. The basis says whether a figure comes from the schematic, from tia_core's extracted layout in
 place of its schematic, or from the model. Rows marked stretch gate nothing.
 
@@ -140,8 +141,9 @@ clock error alone (`make clock`; run of 2026-12-22, 02:44 to 03:05 UTC):
 
 The gain imbalance grows by about 0.175 dB for each 1 % of duty error. Three sigma of the mismatch of the
 LO generator and of the two paths take 0.188 dB of the 0.3 dB gain imbalance limit (30 samples at tt,
-the sign-off run named in the electrical table), so the duty cycle must stay within 50 +/- 0.5 %, which
-costs at most 0.088 dB. Skew costs about 0.03 deg a ps at tt and at most 0.052 deg a ps at any corner
+the sign-off run named in the electrical table), and the worst corner's own imbalance 0.002 dB, so the
+duty cycle must stay within 50 +/- 0.5 %, which costs at most 0.088 dB at tt. The remaining 0.02 dB is
+kept for the duty sensitivity at the other corners, where the clock runs were not made. Skew costs about 0.03 deg a ps at tt and at most 0.052 deg a ps at any corner
 (row lo_skew_sensitivity), so 5 ps costs at most 0.26 deg of the 2 degree phase limit.
 
 ## Power-up
@@ -158,16 +160,15 @@ idle it holds the receiver in receive mode: LO_EN high, TST, BUF_EN and SEL low.
 ## Receive mode
 
 In receive mode LO_EN is high, TST is low and the test path is off: SEL is all zero, so every
-multiplexer gate is open, and BUF_EN is low, so ATEST is high impedance and the buffer draws no VDDIO
-current. The RF tone at f_LO + f_IF appears at the outputs as I = cos and Q = sin of the IF, so
+multiplexer gate is open, and BUF_EN is low, so the buffer is off and ATEST is high impedance. The RF tone at f_LO + f_IF appears at the outputs as I = cos and Q = sin of the IF, so
 I + jQ carries +f_IF; a tone below the LO gives -f_IF.
 
 ## Self-test
 
 A run of the self-test sequencer measures, through ATEST, the four TIA outputs with their inputs shorted
 (the offset of each channel times the self-test noise gain), VCM, the bias references VREF_N and VREF_P,
-and the gate of the TIA bias bank. It needs only CLK10M and START. The 2 GHz clock may stop (held at
-either level) while LO_EN is low, because every LO phase is then held low.
+and the gate of the TIA bias bank. It needs only CLK10M and START. The 2 GHz clock may stop while LO_EN is
+low, because every LO phase is then held low (the self-test run below held CLKP low and CLKN high).
 
 ### Sequence
 
@@ -193,7 +194,8 @@ during a run, starts nothing; a new run needs START low for at least one cycle a
 ### Tester procedure
 
 1. Apply VDD and VDDIO, run CLK10M, hold RST_N low for at least one CLK10M cycle, and release it.
-   CLKP and CLKN may run or stand still. Load ATEST with no more than 20 pF and no less than 10 kohm.
+   CLKP and CLKN may stop once LO_EN has fallen (cycle 1); the self-test run had them running until
+   then. Load ATEST with no more than 20 pF and no less than 10 kohm.
 2. Hold START low over one rising CLK10M edge, then high. The first rising edge that sees it high is
    edge 0.
 3. Sample ATEST at each rising CLK10M edge that ends a STROBE cycle (the edge at which STROBE falls):
