@@ -39,13 +39,14 @@ datasheet, with the clock's allowances and the tester procedure.
 ## Results
 
 The figures below come from `signoff run signoff/humiq.toml` and `signoff run signoff/tia_core.toml`, as
-`make test` ran them through .ci/run in a fresh clone of commit 7124f55 with an empty HOME on 2026-12-22
-(03:28 to 03:55 UTC): typical, slow, cold and fast corners, 30 fixed-seed mismatch samples where a row
+`make test` ran them through .ci/run in a fresh clone of commit b23310e with an empty HOME on 2026-12-22
+(04:08 to 04:31 UTC): typical, slow, cold and fast corners, 30 fixed-seed mismatch samples where a row
 asks for them, in ngspice 45 with the kit's models. tia_core is its drawn layout, extracted by Magic and
 reduced to the schematic's unit devices (layout/reduce.py); every other block is its schematic, with the
 estimated wire loads of top/rx_top.sp. Both verdicts were **SIGNOFF PASS**. "Worst" is the worst value
 over the row's corners, with the corner in brackets. The datasheet's electrical table (doc/datasheet.md)
-lists every row of the same run.
+lists every row of the same run. An earlier run of .ci/run on commit 7124f55 (03:28 to 03:55 UTC), whose
+circuits, benches and measurements were the same, gave the same figures in every row.
 
 | row of the specification | limit | worst (where) | basis | status |
 |---|---|---|---|---|
@@ -164,8 +165,9 @@ SIGNOFF OPEN means that everything failing stands in signoff/pending, which `mak
 
 ## CI time
 
-The whole of .ci/run in that fresh clone took 142.1 CPU-minutes, which it prints at its end (its budget
-is 150, so that CI lands within 120 minutes on a 2-core machine), and 26 minutes on 8 cores. Eight
+The whole of .ci/run in that fresh clone took 125.6 CPU-minutes, which it prints at its end (its budget
+is 150, so that CI lands within 120 minutes on a 2-core machine), and 23 minutes on 8 cores. The earlier
+run on 7124f55 took 142.1 CPU-minutes while another simulation shared the machine. Eight
 whole-receiver transients run in it: rx at the four corners and the model bench's 160 ns comparison at
 the four. The rx run, the longest, is set out in doc/rx_runtime.md: with the final TIA's extracted core it
 took 9.8 CPU-minutes at fast (`signoff sim signoff/humiq.toml rx --corner fast -j 1`, timed by

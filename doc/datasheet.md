@@ -79,7 +79,7 @@ place of its schematic, or from the model. Rows marked stretch gate nothing.
 
 <!-- electrical table: written by doc/tables.py from a sign-off run; not edited by hand -->
 
-Run: `.ci/run` through `make test` in a fresh clone of commit 7124f55 with an empty HOME, 2026-12-22, 03:28 to 03:55 UTC (signoff run of signoff/humiq.toml and signoff/tia_core.toml, both SIGNOFF PASS).
+Run: `.ci/run` through `make test` in a fresh clone of commit b23310e with an empty HOME, 2026-12-22, 04:08 to 04:31 UTC (signoff run of signoff/humiq.toml and signoff/tia_core.toml, both SIGNOFF PASS).
 
 | row | parameter | limit | typical (tt) | worst | where | basis | status |
 |---|---|---|---|---|---|---|---|
