@@ -67,6 +67,35 @@ def circular_mean(angles):
     return float(np.angle(np.mean(np.exp(1j * np.asarray(angles)))))
 
 
+def timing(rec, level, f_lo, periods):
+    """Pulse timing through `level` over the last `periods` whole LO periods, each phase giving exactly one
+    pulse a period: the anchor of the first window (s), the mean I and Q widths (s, lo0 with lo180 and
+    lo90 with lo270), and the Q centre less the I centre less a quarter period (rad, lo180 and lo270
+    taken half a period back, positive when Q comes late)."""
+    period = 1.0 / f_lo
+    t = rec.scale
+    waves = {p: rec.get(p, f"v({p})") for p in PHASES}
+    # The measured periods start a little before an lo0 pulse: windows of one period that begin an eighth
+    # of a period before each phase's nominal rise (phase k rises k/4 period after lo0), so that no pulse
+    # is split by a window edge. The anchor is the latest lo0 rise that leaves room for `periods` windows
+    # of every phase: the last lo270 pulse ends about `periods` periods after that rise.
+    lo0_ups = crossings(t, waves["lo0"], level, True)
+    room = [r for r in lo0_ups if r - period / 8 >= t[0] and r + (periods + 1 / 16) * period <= t[-1]]
+    if not room:
+        raise MeasureError(f"the record ({(t[-1] - t[0]) / period:.2f} LO periods) does not hold {periods} whole "
+                           f"LO periods of all four phases through {level:.3g} V after an lo0 pulse")
+    anchor = room[-1] - period / 8
+    angles, widths = {}, {}
+    for k, p in enumerate(PHASES):
+        found = pulses(t, waves[p], level, anchor + k * period / 4, period, periods, p)
+        angles[p] = [2 * math.pi * (c - anchor) / period for c, _ in found]
+        widths[p] = float(np.mean([w for _, w in found]))
+    theta_i = circular_mean(angles["lo0"] + [a - math.pi for a in angles["lo180"]])
+    theta_q = circular_mean(angles["lo90"] + [a - math.pi for a in angles["lo270"]])
+    skew = (theta_q - theta_i - math.pi / 2 + math.pi) % (2 * math.pi) - math.pi
+    return anchor, 0.5 * (widths["lo0"] + widths["lo180"]), 0.5 * (widths["lo90"] + widths["lo270"]), skew
+
+
 def measure(rec, vdd, f_lo, periods, gap_level):
     """Figures over the last `periods` whole LO periods, each phase giving exactly one pulse a period,
     timed where it crosses VDD/2.
@@ -80,28 +109,10 @@ def measure(rec, vdd, f_lo, periods, gap_level):
     period = 1.0 / f_lo
     t = rec.scale
     waves = {p: rec.get(p, f"v({p})") for p in PHASES}
-    t1 = t[-1]
-    # The measured periods start a little before an lo0 pulse: windows of one period that begin an eighth
-    # of a period before each phase's nominal rise (phase k rises k/4 period after lo0), so that no pulse
-    # is split by a window edge. The anchor is the latest lo0 rise that leaves room for `periods` windows
-    # of every phase: the last lo270 pulse ends about `periods` periods after that rise.
-    lo0_ups = crossings(t, waves["lo0"], vdd / 2, True)
-    room = [r for r in lo0_ups if r - period / 8 >= t[0] and r + (periods + 1 / 16) * period <= t1]
-    if not room:
-        raise MeasureError(f"the record ({(t1 - t[0]) / period:.2f} LO periods) does not hold {periods} whole LO "
-                           "periods of all four phases after an lo0 pulse")
-    anchor = room[-1] - period / 8
-    centres, widths = {}, {}
-    for k, p in enumerate(PHASES):
-        found = pulses(t, waves[p], vdd / 2, anchor + k * period / 4, period, periods, p)
-        centres[p] = [c for c, _ in found]
-        widths[p] = float(np.mean([w for _, w in found]))
-    ang = {p: [2 * math.pi * (c - anchor) / period for c in centres[p]] for p in PHASES}
-    theta_i = circular_mean(ang["lo0"] + [a - math.pi for a in ang["lo180"]])
-    theta_q = circular_mean(ang["lo90"] + [a - math.pi for a in ang["lo270"]])
-    phase_err = wrap_deg(math.degrees(theta_q - theta_i) - 90.0)
-    d_i = 0.5 * (widths["lo0"] + widths["lo180"]) / period
-    d_q = 0.5 * (widths["lo90"] + widths["lo270"]) / period
+    anchor, width_i, width_q, skew = timing(rec, vdd / 2, f_lo, periods)
+    phase_err = wrap_deg(math.degrees(skew))
+    d_i = width_i / period
+    d_q = width_q / period
     gain_err = db20(math.sin(math.pi * d_i) / math.sin(math.pi * d_q))
     # Gaps between pulses that follow each other in time, whatever their names: any two switches on at
     # once short the RF pins to two baseband nodes.

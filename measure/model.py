@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from lo import PHASES, circular_mean, crossings, pulses  # noqa: E402
+from lo import timing  # noqa: E402
 from records import MeasureError, Record, db20, phasor, uniform  # noqa: E402
 from rx import iq_phasors  # noqa: E402
 
@@ -85,30 +85,9 @@ def q_path(i_path, q_path_figures, f_if=F_IF):
 
 def lo_timing(rec, level, f_lo=F_LO, periods=2):
     """Mean I and Q pulse widths (s) through `level` over the last whole LO periods, and the Q centre's
-    delay against quadrature (s, positive when Q comes late); lo180 and lo270 are taken half a period
-    back."""
-    period = 1.0 / f_lo
-    t = rec.scale
-    waves = {p: rec.get(p, f"v({p})") for p in PHASES}
-    ups = crossings(t, waves["lo0"], level, True)
-    room = [r for r in ups if r - period / 8 >= t[0] and r + (periods + 1 / 16) * period <= t[-1]]
-    if not room:
-        raise MeasureError(f"the record ({(t[-1] - t[0]) / period:.2f} LO periods) does not hold {periods} whole "
-                           f"LO periods of all four phases through {level} V")
-    anchor = room[-1] - period / 8
-    centres, widths = {}, {}
-    for k, p in enumerate(PHASES):
-        found = pulses(t, waves[p], level, anchor + k * period / 4, period, periods, p)
-        centres[p] = [2 * math.pi * (c - anchor) / period for c, _ in found]
-        widths[p] = float(np.mean([w for _, w in found]))
-    theta_i = circular_mean(centres["lo0"] + [a - math.pi for a in centres["lo180"]])
-    theta_q = circular_mean(centres["lo90"] + [a - math.pi for a in centres["lo270"]])
-    skew = (theta_q - theta_i - math.pi / 2 + math.pi) % (2 * math.pi) - math.pi
-    return {
-        "width_i_s": 0.5 * (widths["lo0"] + widths["lo180"]),
-        "width_q_s": 0.5 * (widths["lo90"] + widths["lo270"]),
-        "skew_q_s": skew / (2 * math.pi) * period,
-    }
+    delay against quadrature (s, positive when Q comes late)."""
+    _, width_i, width_q, skew = timing(rec, level, f_lo, periods)
+    return {"width_i_s": width_i, "width_q_s": width_q, "skew_q_s": skew / (2 * math.pi) / f_lo}
 
 
 def conversion(duty):
