@@ -1,4 +1,4 @@
-"""benches/opened.py and layout/reduce.py on small netlists with known answers."""
+"""benches/netlist.py and benches/opened.py on small netlists with known answers."""
 
 import os
 import sys
@@ -7,11 +7,9 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
-sys.path.insert(0, os.path.join(ROOT, "layout"))
 
 from netlist import DeckError, flatten, subcircuits  # noqa: E402
 from opened import opened_core  # noqa: E402
-from reduce import merge, prune  # noqa: E402
 
 SCHEMATIC = """
 .subckt ota inp inn op vdd vss
@@ -67,36 +65,3 @@ def test_gate_opened_at_the_pair_alone():
     with pytest.raises(DeckError, match="no transistor"):
         opened_core(SCHEMATIC, [], ["bbp"])
 
-
-UNITS = {
-    ("sg13_lv_pmos", 200, "g", "vdd", frozenset(("d", "vdd"))): [
-        (["d", "g", "vdd", "vdd"], {"w": "10u", "l": "0.2u", "ng": "2"}),
-        (["d", "g", "vdd", "vdd"], {"w": "10u", "l": "0.2u", "ng": "2"}),
-    ],
-}
-FINGER = "sg13_lv_pmos ad=1p pd=2u as=3p ps=4u w=5u l=0.2u"
-
-
-def test_fingers_go_back_into_the_schematic_units_with_their_areas():
-    # four 5u fingers, one drawn with drain and source swapped
-    fingers = [f"X{i} d g vdd vdd {FINGER}" for i in range(3)] + [f"X3 vdd g d vdd {FINGER}"]
-    out = merge(fingers + ["Cw0 d g 2e-15"], UNITS)
-    units = [line for line in out if line.startswith("X_u")]
-    assert len(units) == 2
-    assert all(" w=10u l=0.2u ng=2 " in u for u in units)
-    # ad: 3 fingers of 1p and the swapped one's 3p, split in two
-    assert all("ad=3p" in u and "as=5p" in u for u in units)
-    assert "Cw0 d g 2e-15" in out
-
-
-def test_a_drawn_width_unlike_the_schematic_fails():
-    with pytest.raises(DeckError, match="drawn against"):
-        merge([f"X0 d g vdd vdd {FINGER}"], UNITS)
-
-
-def test_prune_drops_floating_metal_and_small_coupling():
-    lines = ["X0 a b vss rppd w=1u l=2u", "Cw0 a b 5e-15", "Cw1 a b 5e-16", "Cw2 a net_9 4e-15",
-             "Rfloat0 net_9 0 1e15"]
-    out, kept, dropped = prune(lines)
-    assert out == ["X0 a b vss rppd w=1u l=2u", "Cw0 a b 5e-15"]
-    assert kept == pytest.approx(5e-15) and dropped == pytest.approx(4.5e-15)

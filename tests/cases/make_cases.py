@@ -34,7 +34,11 @@ def main():
             fh.writelines(content)
     with open(os.path.join(HERE, "README.md"), "w") as fh:
         fh.write("# Test cases written by the project\n\nThe rx_*.dat files are bad receiver records that "
-                 f"measure/rx.py must refuse; {note} from synthetic records (tests/synth.py).\n")
+                 f"measure/rx.py must refuse; {note} from synthetic records (tests/synth.py).\n\n"
+                 "The reduce_*.spice files are small extracted netlists of the cell in reduce_core.sp, written by "
+                 "hand for layout/reduce.py (tests/test_reduce.py): floating metal with a known star-mesh "
+                 "answer (star, chain), fingers drawn twice as wide as the schematic's, a garbled line, and "
+                 "capacitance lost beyond 1 % (lossy).\n")
 
 
 if __name__ == "__main__":
