@@ -157,8 +157,8 @@ SIGNOFF OPEN means that everything failing stands in signoff/pending, which `mak
 | model/ | rx.sv, the real-number receiver model; rx_drive.sv, its driver in the model benches; tmux.sv and testbuf.sv, the multiplexer and buffer for the sequencer's testbench |
 | logic/ | seq.sv, the self-test sequencer; seq_tb.sv, its self-checking testbench around the model; flow.py with config.mk and seq.sdc, the stock OpenROAD flow at the slow and fast corners |
 | measure/ | the Python that turns a deck's record into figures (rx, lo, loop, startup, model, selftest) |
-| layout/ | tia_core.py (the drawn core, from the kit's PCells), reduce.py (its extracted netlist for simulation), plot.py (its picture) |
-| tests/ | pytest tests of measure/ on synthetic records; tests/cases holds generated bad records, tests/faults the planted faults |
+| layout/ | tia_core.py (the drawn core, from the kit's PCells), reduce.py (its extracted netlist for simulation: fingers checked and merged into the schematic's units, floating metal eliminated exactly), plot.py (its picture) |
+| tests/ | pytest tests of measure/ on synthetic records, and of layout/reduce.py on small netlists; tests/cases holds generated bad records and the hand-written netlists, tests/faults the planted faults |
 | signoff/ | humiq.toml (the receiver), tia_core.toml (the drawn core alone: DRC, LVS, core_offset), the locked limits (unchanged copies), pending |
 | crossings/ | humiq.toml: the receiver's configuration with the crossing corners added, run by `make crossings` only |
 | doc/ | datasheet.md (with tables.py, which writes its electrical table from a sign-off run), model.md (the model's equations and parameters), design_review.rst (the review table), failures.md (design failures, cause and fix), crossings.md (crossings and 300-sample mismatch), rx_runtime.md (the cost of the rx run), plots/ |

@@ -151,7 +151,11 @@ bench and corner named.
   Cause: every gate finger extracted as its own transistor, and about 500 small capacitors on metal
   pieces that touch no device, which left the operating point to gmin stepping. Fix: layout/reduce.py
   merges the fingers into the schematic's units and leaves out capacitors under 1 fF and floating metal:
-  7.5 CPU-minutes with the same figures, tia_loop in 16 CPU-seconds.
+  7.5 CPU-minutes with the same figures, tia_loop in 16 CPU-seconds. That left out 3.2 % of Magic's
+  capacitance with no bound (237 of 7474 fF on the layout of ae5a641), and wrote fingers of any width
+  back as the schematic's units. The reduction now checks each group's finger width and count, keeps
+  every capacitor on a device node and eliminates floating metal exactly (Cost of the whole-receiver
+  run, Extracted core).
 - **The sequencer never left its unknown state under d_cosim** (a short check deck of the selftest
   wrapper, rst_n low from time 0): lo_en, tst and every select kept their first value. Cause: Icarus
   applies d_cosim's inputs before any process waits on them, so a reset held low from the start is never

@@ -45,11 +45,35 @@ just inside the 10, measured while the CI run and other simulations shared the m
 ## Extracted core
 
 Magic's netlist of tia_core draws every gate finger as its own transistor and carries about a thousand
-capacitors, half of them on metal that touches no device. Simulated as it is, it tripled the rx run
+capacitors, a third of them on metal that touches no device. Simulated as it is, it tripled the rx run
 (21.5 CPU-minutes at fast) and took 7 minutes for one corner of tia_loop. layout/reduce.py writes the
-netlist that the sign-off simulates (`extracted` in signoff/humiq.toml and signoff/tia_core.toml): the
-fingers of each group of parallel devices go back into the schematic's unit devices, with their
-junction areas added, so that mismatch is drawn per unit as in the schematic; capacitors under 1 fF and
-those on metal that no device touches are left out (239 of 3522 fF in that netlist). The reduced
-netlist gave the same rx figures within 0.002 dB and 0.0002 deg at fast, and tia_loop at tt in 16 CPU-seconds
-with phase margins 0.8 deg (DM) and 0.7 deg (CM) below those of Magic's whole netlist.
+netlist that the sign-off simulates (`extracted` in signoff/humiq.toml and signoff/tia_core.toml).
+The fingers of each group of parallel devices go back into the schematic's unit devices, with their
+junction areas added, so that mismatch is drawn per unit as in the schematic. This is done only where
+every drawn finger has the schematic's finger width within 1 % and the group has the schematic's finger
+count. Otherwise the reduction fails and names the group, as it does for a group of the schematic that
+is not drawn. Shorted dummies have no counterpart and stay one device each. Every capacitor on a device
+or port node is kept. Metal that only capacitors reach is eliminated by star-mesh, which is exact; mesh
+capacitors under 1 aF are left out and counted as lost, and the reduction fails when more than 1 % of
+Magic's capacitance would be lost. A floating piece whose capacitors all end on one net carries no
+charge, so it is removed without an equivalent and counted apart from the loss. The script prints each
+surviving net's capacitance in Magic's netlist and as written, with the totals.
+
+`make extracted` on the layout of ae5a641 (2026-12-22) gave the figures below. The earlier reduction,
+which left out capacitors under 1 fF and floating metal, and Magic's netlist simulated whole in place of
+the reduced one are shown for comparison. tia_loop and noise are `signoff sim signoff/humiq.toml BENCH
+--corner tt -j 1`, timed by `/usr/bin/time`.
+
+| netlist | devices | nodes | capacitors | capacitance | tia_loop DM / CM margin, least | tia_loop CPU-s | noise figure | noise CPU-s |
+|---|---|---|---|---|---|---|---|---|
+| Magic's | 2842 | 124 | 932 | 7474 fF | 62.53 / 58.90 deg | 606 | 7.6852 dB | 18.9 |
+| earlier reduction | 227 | 72 | 207 | 7237 fF (237 fF left out) | 61.81 / 58.18 deg | 27.3 | 7.6867 dB | 10.3 |
+| exact reduction | 227 | 72 | 606 | 7325 fF (0.027 fF lost) | 61.86 / 58.23 deg | 29.9 | 7.6867 dB | 10.2 |
+
+The 51 floating nodes were all eliminated, and 149 fF of Magic's capacitance went in series through
+them; none hung from one net alone. The exact reduction moves every tia_loop margin up by 0.05 to
+0.07 deg, towards Magic's whole netlist, and the noise figure by 0.00002 dB. The 0.7 deg that remains
+between the reduced netlist and Magic's comes from the merged devices, since the written capacitors are
+an exact equivalent of Magic's but for 0.027 fF. On the TIA as drawn before its noise change, the
+earlier reduction gave the same rx figures as Magic's whole netlist within 0.002 dB and 0.0002 deg at
+fast.
