@@ -17,10 +17,11 @@ TONE_V = 4.472e-3
 STEP_NS = 0.5
 TONE_NS = 300
 
-# The rx deck's circuit and stimulus, stopped after 60 ns of settling and one IF period: the rx bench
-# judges settling, this run only the gain.
-RX_TRAN = ".tran 1p 260n 60n 5p"
-RX_SHORT = ".tran 1p 160n 60n 5p"
+# The rx deck's circuit and stimulus, stopped after its 40 ns of settling and half an IF period: the rx
+# bench judges settling, this run only the gain, which a fit over half an IF period gives within
+# 0.001 dB of a whole period's.
+RX_TRAN = ".tran 1p 240n 40n 8p"
+RX_SHORT = ".tran 1p 90n 40n 8p"
 
 
 def if_response(path, i_path, parameters):

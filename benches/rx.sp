@@ -54,9 +54,10 @@ Rat  atest 0 10k
 .ic v(xdut.xlo.ma)=0
 
 .save v(sp) v(sn) v(rfp) v(rfn) i(vsense) v(outip) v(outin) v(outqp) v(outqn) v(vdd) v(vddio) i(vvdd) i(vvddio)
-* 60 ns of settling, then two IF periods; trapezoidal steps hold S11 at reltol 1e-3 (doc/rx_runtime.md)
-.options reltol=1e-3 method=trap
-.tran 1p 260n 60n 5p
+* 40 ns of settling, then two IF periods; trapezoidal steps of at most 8 ps hold S11 at reltol 1e-3
+* (doc/rx_runtime.md)
+.options reltol=1e-3 method=trap klu
+.tran 1p 240n 40n 8p
 
 .control
 set wr_singlescale

@@ -13,7 +13,8 @@ export CORNERS           = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 
 export CORE_UTILIZATION = 30
-export PLACE_DENSITY    = 0.6
+# at 0.6 one violation kept the detailed router busy for about 60 iterations, three of its four CPU-minutes
+export PLACE_DENSITY    = 0.5
 
 # the Liberty fanout limit of 8 binds the clock tree too
 export CTS_CLUSTER_SIZE = 8

@@ -9,7 +9,6 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from lo import timing  # noqa: E402
 from records import MeasureError, Record, db20, phasor, uniform  # noqa: E402
-from rx import iq_phasors  # noqa: E402
 
 RS_OHM = 100.0           # differential source
 F_LO = 1.0e9
@@ -131,22 +130,29 @@ def tone_gain(rec, amplitude, step, f_if=F_IF, settle=100e-9, window=200e-9):
     return db20(abs(phasor(grid, outi[-n:], f_if)) / amplitude)
 
 
-def receiver_gain(rec, f_rf=1.010e9, f_lo=F_LO, window=100e-9, step=0.5e-12):
-    """Gain of a whole-receiver record (rx.dat) over one IF period at its end, as the rx bench takes it."""
+def tone_amplitude(grid, values, freq):
+    """Amplitude of the tone at `freq` by a least-squares fit of a constant and that tone, which needs no
+    whole number of periods in the window."""
+    angle = 2 * np.pi * freq * (grid - grid[0])
+    basis = np.column_stack([np.ones_like(grid), np.cos(angle), np.sin(angle)])
+    coeffs, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return float(np.hypot(coeffs[1], coeffs[2]))
+
+
+def receiver_gain(rec, f_rf=1.010e9, f_lo=F_LO, window=50e-9, step=0.5e-12):
+    """Gain of a whole-receiver record (rx.dat) over its last `window`: I at the IF over half the source
+    EMF at the RF tone, each fitted. Half an IF period is the shortest window the fit takes."""
     f_if = abs(f_rf - f_lo)
+    if window * f_if < 0.5 - 1e-9:
+        raise MeasureError(f"a window of {window:g} s holds {window * f_if:.3g} IF periods; the fit needs at "
+                           "least half of one")
     t1 = rec.scale[-1]
-    for f in (f_rf, f_if):
-        periods = window * f
-        if abs(periods - round(periods)) > 1e-6 * periods:
-            raise MeasureError(f"the window of {window:g} s holds {periods:g} periods of {f:g} Hz, not a whole number")
     grid, emf = uniform(rec.scale, rec.get("emf"), t1 - window, t1, step)
     _, outi = uniform(rec.scale, rec.get("outi"), t1 - window, t1, step)
-    _, outq = uniform(rec.scale, rec.get("outq"), t1 - window, t1, step)
-    source = abs(phasor(grid, emf, f_rf))
+    source = tone_amplitude(grid, emf, f_rf)
     if source <= 0:
         raise MeasureError("the source EMF carries no RF tone")
-    i_ph, _ = iq_phasors(grid, outi, outq, f_if)
-    return db20(abs(i_ph) / (source / 2))
+    return db20(tone_amplitude(grid, outi, f_if) / (source / 2))
 
 
 def qam16(count, seed):

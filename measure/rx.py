@@ -21,7 +21,7 @@ def parse(argv):
     ap.add_argument("--file", default=None, help="record to read (default: rx.dat in the run folder)")
     ap.add_argument("--f-rf", type=float, default=1.010e9, help="RF tone, Hz")
     ap.add_argument("--f-lo", type=float, default=1.000e9, help="LO frequency, Hz")
-    ap.add_argument("--settle", type=float, default=60e-9, help="settling before the window, s")
+    ap.add_argument("--settle", type=float, default=40e-9, help="settling before the window, s")
     ap.add_argument("--window", type=float, default=200e-9, help="measured window at the record's end, s")
     ap.add_argument("--step", type=float, default=0.5e-12, help="resampling step, s")
     return ap.parse_args(argv)

@@ -154,17 +154,23 @@ def test_missing_drive_record_fails(tmp_path):
         read_drive(str(tmp_path / "record.txt"))
 
 
-def test_receiver_gain_over_one_if_period(tmp_path):
+def test_receiver_gain_over_half_an_if_period(tmp_path):
     path = tmp_path / "rx.dat"
-    synth.rx_record(str(path), gain_db=21.3, t_end=160e-9)
+    synth.rx_record(str(path), gain_db=21.3, t_end=90e-9)
     assert receiver_gain(read_wrdata(str(path))) == pytest.approx(21.3, abs=0.01)
 
 
-def test_receiver_gain_refuses_a_broken_window(tmp_path):
+def test_receiver_gain_needs_no_whole_periods(tmp_path):
     path = tmp_path / "rx.dat"
-    synth.rx_record(str(path), t_end=160e-9)
-    with pytest.raises(MeasureError, match="whole number"):
-        receiver_gain(read_wrdata(str(path)), window=95e-9)
+    synth.rx_record(str(path), gain_db=18.7, t_end=160e-9)
+    assert receiver_gain(read_wrdata(str(path)), window=63.3e-9) == pytest.approx(18.7, abs=0.01)
+
+
+def test_receiver_gain_refuses_a_short_window(tmp_path):
+    path = tmp_path / "rx.dat"
+    synth.rx_record(str(path), t_end=90e-9)
+    with pytest.raises(MeasureError, match="half"):
+        receiver_gain(read_wrdata(str(path)), window=40e-9)
 
 
 def test_qam16_is_balanced_and_seeded():
