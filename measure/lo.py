@@ -18,7 +18,7 @@ def parse(argv):
     ap.add_argument("--file", default=None, help="record to read (default: lo.dat in the run folder)")
     ap.add_argument("--vdd", type=float, default=None, help="supply, V (default: $SIGNOFF_VDD)")
     ap.add_argument("--f-lo", type=float, default=1.0e9, help="LO frequency, Hz")
-    ap.add_argument("--periods", type=int, default=4, help="whole LO periods measured at the end")
+    ap.add_argument("--periods", type=int, default=2, help="whole LO periods measured at the end")
     ap.add_argument("--gap-level", type=float, default=0.7,
                     help="gate voltage at which a switch starts to conduct (VCM + Vth), V")
     return ap.parse_args(argv)

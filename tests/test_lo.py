@@ -12,7 +12,7 @@ from records import MeasureError, read_wrdata
 def figures(tmp_path, gap_level=0.6, **kw):
     path = tmp_path / "lo.dat"
     synth.lo_record(str(path), **kw)
-    return measure(read_wrdata(str(path)), 1.2, 1e9, 4, gap_level)
+    return measure(read_wrdata(str(path)), 1.2, 1e9, 2, gap_level)
 
 
 def test_ideal_quadrature(tmp_path):
@@ -69,7 +69,7 @@ def test_extra_pulse_fails(tmp_path):
     path = tmp_path / "lo.dat"
     synth.lo_record(str(path), widths_ps=(240, 240, 240, 240), names=("lo0", "lo90", "lo0x", "lo270"))
     with pytest.raises(MeasureError, match="lo180"):
-        measure(read_wrdata(str(path)), 1.2, 1e9, 4, 0.6)
+        measure(read_wrdata(str(path)), 1.2, 1e9, 2, 0.6)
 
 
 def test_short_record_fails(tmp_path):
