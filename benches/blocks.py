@@ -15,8 +15,7 @@ import model  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*) = ([-+0-9.eE]+|nan|inf)\s*$")
 
-# 2 LO periods give the widths and centres; the 2 ps step moved them by under 0.05 ps against lo_mc's
-# 7.7 ns at 1 ps (tt), at a third of its time.
+# lo_mc's record: two LO periods at a 2 ps max step
 LO_RUN = """.control
 tran 0.5p 5n 1.7n 2p
 linearize v(lo0) v(lo90) v(lo180) v(lo270)

@@ -25,33 +25,19 @@ XW270 lo270 vss cparasitic c=30f
 .ic v(xlo.ma)=0
 .control
 set num_threads=1
-let errs = vector(2)
-let k = 0
-* CLKN late by 2 ps, then early by 2 ps; phase error from the pulse centres at VDD/2
-foreach sk 2 -2
-  alterparam skew_ps = $sk
-  reset
-  tran 0.5p 5.6n 3n 1p
-  meas tran vvdd avg v(vdd) from=3.2n to=5.2n
-  let vh = vvdd/2
-  meas tran r0 when v(lo0)=$&vh rise=1 from=3.2n
-  meas tran f0 when v(lo0)=$&vh fall=1 from=$&r0
-  meas tran r90 when v(lo90)=$&vh rise=1 from=$&r0
-  meas tran f90 when v(lo90)=$&vh fall=1 from=$&r90
-  meas tran r180 when v(lo180)=$&vh rise=1 from=$&r0
-  meas tran f180 when v(lo180)=$&vh fall=1 from=$&r180
-  meas tran r270 when v(lo270)=$&vh rise=1 from=$&r0
-  meas tran f270 when v(lo270)=$&vh fall=1 from=$&r270
-  let errs[k] = ((r90+f90+r270+f270)/2 - (r0+f0+r180+f180)/2)/2 - 250p
-  let k = k + 1
-end
-let pos = errs[0]*360/1n
-let neg = errs[1]*360/1n
-let sens = (pos - neg)/4
-let allow = 0.26/abs(sens)
-echo "phase_err_pos_deg = $&pos"
-echo "phase_err_neg_deg = $&neg"
-echo "skew_sens_deg_per_ps = $&sens"
-echo "skew_allow_ps = $&allow"
+save v(lo0) v(lo90) v(lo180) v(lo270)
+set wr_singlescale
+set wr_vecnames
+* CLKN late by 2 ps, then early by 2 ps, each on lo_mc's record
+alterparam skew_ps = 2
+reset
+tran 0.5p 5n 1.7n 2p
+linearize v(lo0) v(lo90) v(lo180) v(lo270)
+wrdata lo_late.dat v(lo0) v(lo90) v(lo180) v(lo270)
+alterparam skew_ps = -2
+reset
+tran 0.5p 5n 1.7n 2p
+linearize v(lo0) v(lo90) v(lo180) v(lo270)
+wrdata lo_early.dat v(lo0) v(lo90) v(lo180) v(lo270)
 .endc
 .end

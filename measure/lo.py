@@ -140,16 +140,21 @@ def measure(rec, vdd, f_lo, periods, gap_level):
     }
 
 
+def supply(vdd):
+    """The supply given on the command line, else signoff's $SIGNOFF_VDD."""
+    if vdd is not None:
+        return vdd
+    if "SIGNOFF_VDD" not in os.environ:
+        raise MeasureError("no supply given: pass --vdd or set SIGNOFF_VDD")
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_VDD={os.environ['SIGNOFF_VDD']!r} is not a supply voltage") from None
+
+
 def main(argv=None):
     args = parse(argv)
-    vdd = args.vdd
-    if vdd is None:
-        if "SIGNOFF_VDD" not in os.environ:
-            raise MeasureError("no supply given: pass --vdd or set SIGNOFF_VDD")
-        try:
-            vdd = float(os.environ["SIGNOFF_VDD"])
-        except ValueError:
-            raise MeasureError(f"SIGNOFF_VDD={os.environ['SIGNOFF_VDD']!r} is not a supply voltage") from None
+    vdd = supply(args.vdd)
     path = args.file or os.path.join(run_dir(), "lo.dat")
     figures = measure(read_wrdata(path), vdd, args.f_lo, args.periods, args.gap_level)
     for name, value in figures.items():

@@ -6,6 +6,7 @@ import pytest
 
 import synth
 from lo import measure
+from lo_skew import sensitivity
 from records import MeasureError, read_wrdata
 
 
@@ -85,3 +86,43 @@ def test_cli_needs_a_supply(tmp_path, measure_cli):
     code, figs, out = measure_cli("lo.py", env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2"})
     assert code == 0, out
     assert figs["phase_err_deg"][0] == pytest.approx(0.0, abs=0.01)
+
+
+def skew_records(tmp_path, late_ps, early_ps):
+    late, early = tmp_path / "lo_late.dat", tmp_path / "lo_early.dat"
+    synth.lo_record(str(late), widths_ps=(240, 240, 240, 240), shifts_ps=(0, late_ps, 0, late_ps))
+    synth.lo_record(str(early), widths_ps=(240, 240, 240, 240), shifts_ps=(0, early_ps, 0, early_ps))
+    return read_wrdata(str(late)), read_wrdata(str(early))
+
+
+@pytest.mark.parametrize("late_ps, early_ps, sens", [(0.5, -0.3, 0.072), (-0.3, 0.5, -0.072)])
+def test_skew_sensitivity_keeps_its_sign(tmp_path, late_ps, early_ps, sens):
+    # Q centres moved by late_ps and early_ps for a clock skew of +-2 ps: (late - early) * 0.36 deg / 4 ps
+    pos, neg, slope = sensitivity(*skew_records(tmp_path, late_ps, early_ps), 1.2, 1e9, 2, 2.0)
+    assert pos == pytest.approx(late_ps * 0.36, abs=0.005)
+    assert neg == pytest.approx(early_ps * 0.36, abs=0.005)
+    assert slope == pytest.approx(sens, abs=0.002)
+
+
+def test_skew_cli_prints_the_allowance(tmp_path, measure_cli):
+    skew_records(tmp_path, 1.0, -1.0)
+    env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2"}
+    code, figs, out = measure_cli("lo_skew.py", "--skew-ps", "2", env=env)
+    assert code == 0, out
+    assert figs["skew_sens_deg_per_ps"][0] == pytest.approx(0.18, abs=0.002)
+    assert figs["skew_allow_ps"][0] == pytest.approx(0.26 / 0.18, rel=0.02)
+
+
+def test_skew_missing_record_fails(tmp_path, measure_cli):
+    skew_records(tmp_path, 1.0, -1.0)
+    (tmp_path / "lo_early.dat").unlink()
+    env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2"}
+    code, figs, out = measure_cli("lo_skew.py", "--skew-ps", "2", env=env)
+    assert code != 0 and not figs
+
+
+def test_skew_short_record_fails(tmp_path):
+    late, _ = skew_records(tmp_path, 0.0, 0.0)
+    synth.lo_record(str(tmp_path / "short.dat"), widths_ps=(240, 240, 240, 240), periods=2)
+    with pytest.raises(MeasureError, match="periods"):
+        sensitivity(late, read_wrdata(str(tmp_path / "short.dat")), 1.2, 1e9, 2, 2.0)
