@@ -32,7 +32,8 @@ RL out 0 10k
 CL out 0 20p
 .control
 save v(out) v(s1) i(vio)
-tran 2n 2.1u
+* 50 ns max step, as the buf bench's
+tran 2n 2.1u 0 50n
 meas tran ioff find i(vio) at=90n
 meas tran vo find v(out) at=2.1u
 meas tran vi find v(s1) at=2.1u
