@@ -35,8 +35,8 @@ RL out 0 10k
 CL out 0 20p
 .control
 save v(out) v(s1)
-* A 50 ns max step, against 2 ns: the output settles within 1 us, and all 360 runs of the row gave the
-* same error to 0.1 uV.
+* The max step is 50 ns: the output settles within 1 us, and against a 2 ns step the error of every
+* run of the row moved by under 0.1 uV.
 tran 2n 2.05u 0 50n
 meas tran vo find v(out) at=2.05u
 meas tran vi find v(s1) at=2.05u
