@@ -36,7 +36,7 @@ CL out 0 20p
 .control
 save v(out) v(s1)
 * The max step is 50 ns: the output settles within 1 us, and against a 2 ns step the error of every
-* run of the row moved by under 0.1 uV.
+* run of the row moved by at most 0.1 uV.
 tran 2n 2.05u 0 50n
 meas tran vo find v(out) at=2.05u
 meas tran vi find v(s1) at=2.05u
