@@ -18,7 +18,7 @@ def parse(argv):
     ap.add_argument("--file", default=None, help="record to read (default: lo.dat in the run folder)")
     ap.add_argument("--vdd", type=float, default=None, help="supply, V (default: $SIGNOFF_VDD)")
     ap.add_argument("--f-lo", type=float, default=1.0e9, help="LO frequency, Hz")
-    ap.add_argument("--periods", type=int, default=4, help="whole LO periods measured at the end")
+    ap.add_argument("--periods", type=int, default=2, help="whole LO periods measured at the end")
     ap.add_argument("--gap-level", type=float, default=0.7,
                     help="gate voltage at which a switch starts to conduct (VCM + Vth), V")
     return ap.parse_args(argv)
@@ -140,16 +140,21 @@ def measure(rec, vdd, f_lo, periods, gap_level):
     }
 
 
+def supply(vdd):
+    """The supply given on the command line, else signoff's $SIGNOFF_VDD."""
+    if vdd is not None:
+        return vdd
+    if "SIGNOFF_VDD" not in os.environ:
+        raise MeasureError("no supply given: pass --vdd or set SIGNOFF_VDD")
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_VDD={os.environ['SIGNOFF_VDD']!r} is not a supply voltage") from None
+
+
 def main(argv=None):
     args = parse(argv)
-    vdd = args.vdd
-    if vdd is None:
-        if "SIGNOFF_VDD" not in os.environ:
-            raise MeasureError("no supply given: pass --vdd or set SIGNOFF_VDD")
-        try:
-            vdd = float(os.environ["SIGNOFF_VDD"])
-        except ValueError:
-            raise MeasureError(f"SIGNOFF_VDD={os.environ['SIGNOFF_VDD']!r} is not a supply voltage") from None
+    vdd = supply(args.vdd)
     path = args.file or os.path.join(run_dir(), "lo.dat")
     figures = measure(read_wrdata(path), vdd, args.f_lo, args.periods, args.gap_level)
     for name, value in figures.items():
