@@ -68,7 +68,7 @@ Rat  atest 0 10k
 
 .save v(clk10m) v(start) v(strobe) v(done) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7)
 + v(atest) v(outip) v(outin) v(outqp) v(outqn) v(xdut.vcm) v(xdut.vref_n) v(xdut.vref_p) v(xdut.vbias) v(vdd)
-.options reltol=1e-3 method=trap
+.options reltol=1e-3 method=trap klu
 .tran 1n 24u 0 20n
 
 .control

@@ -3,8 +3,10 @@ Design review
 
 Each case that a review of the architecture found, with its severity, the fix or the reason for none, and
 the test or run that covers it. R1 to R9 come from the review of the first plan, C1 to C3 from a second
-reading of the plan and the specification, and D1 to D9 from the review of the plan's changes after the
-first landing (noise, budgets, CI time, the model bench and the drawn core). Figures stand in the README,
+reading of the plan and the specification, D1 to D9 from the review of the plan's changes after the
+first landing (noise, budgets, CI time, the model bench and the drawn core), E1 to E8 from the review of
+the drawn core, the model and the sequencer as landed, and G1 to G5 from the review of the plan for
+rf_core. Cases marked P were found while the project worked on the cases above. Figures stand in the README,
 each with the run that made it.
 
 .. list-table::
@@ -135,3 +137,54 @@ each with the run that made it.
      - minor
      - the wording names the two lo0 switches, as the bench has them
      - benches/noise.sp
+   * - E3
+     - lo_skew printed a passing figure when its measurements failed
+     - serious
+     - the two skewed runs write the LO waveforms, and measure/lo_skew.py times the pulse centres with
+       lo.py's timing, which fails on a missing or extra edge; the row is still judged on its upper side
+       only
+     - tests/test_lo.py (a missing record, a record too short for two periods, the sign both ways); row
+       lo_skew_sensitivity at every corner. Open: the lower bound of the row
+   * - E4
+     - wiring in series with R_B was as large as R_B, and the extraction that CI simulates has no
+       resistance
+     - serious
+     - TopMetal1 straps and via arrays on the bb, in, out and z nets, each resistor at its channel's
+       edge, supplies labelled on both halves
+     - `make rc-check`: conv_gain, s11, nf and both tia_loop margins at tt, slow and fast with wire
+       resistance against the capacitance-only netlist (doc/rc_check.md)
+   * - E5
+     - the netlist reduction could hide a finger that differs from the schematic, and dropped capacitance
+       with no bound
+     - serious
+     - layout/reduce.py merges fingers only where the drawn finger width and count equal the schematic's,
+       keeps every capacitor on a device node, eliminates capacitor-only nodes by star-mesh, prints the
+       capacitance per net and fails above 1 % lost
+     - tests/test_reduce.py: a floating node and a chain of two with known answers, a 20 um finger
+       against 10 um, a garbled line, a case over the 1 % bound; `make extracted` on every CI run
+   * - E8
+     - the pair's common centroid did not cancel the tail strap's own IR drop
+     - moderate
+     - every pair row holds equal A and B counts and the tail strap is fed at the array's centre; the
+       fixed loads in ABBA order; C_F split and cross-coupled
+     - core_offset (signoff/tia_core.toml) and tia_offset on the redrawn core
+   * - G5
+     - CI went over its CPU budget, before rf_core adds its extraction and LO benches
+     - serious
+     - the budget as a ratio to ae5a641's rx at tt on the same machine; rx, the model bench's receiver
+       run, the LO benches and the buffer benches cut with their figures unchanged; reduce.py takes the
+       cell as a parameter
+     - the CPU-minutes that .ci/run prints against its budget; the table of doc/ci_cost.md
+   * - P1
+     - the sequencer's stock flow spent three of its four CPU-minutes in the detailed router on one
+       violation at a placement density of 0.6
+     - minor
+     - placement density 0.5, which routes clean in six iterations
+     - row seq_route_violations; the flow's CPU in doc/ci_cost.md
+   * - P2
+     - the wanted-over-image figure near 82 dB moves by up to 0.3 dB with the window's position alone,
+       so it cannot judge a change of step control
+     - minor
+     - step control is judged by gain, S11, power and the two imbalances, and the sideband figure is
+       held only to its row
+     - doc/ci_cost.md (the same record read from 30 to 60 ns of settling)

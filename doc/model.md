@@ -66,8 +66,11 @@ self-test gain.
 The model bench (benches/model.py) runs the blocks at the corner: path_response for both paths, lo_mc's
 circuit for two LO periods, the tia_offset deck with its self-test response, and the noise deck. It then
 drives the model in Icarus (model/rx_drive.sv) with a -40 dBm tone at +10 MHz and takes gain_db over two
-IF periods. The receiver's gain, gain_rx_db, comes from the rx deck with its stop time cut to 160 ns (60 ns
-of settling and one IF period), which rx itself judges for settling. gain_err_db is their difference.
+IF periods. The receiver's gain, gain_rx_db, comes from the rx deck with its stop time cut to 90 ns (the rx
+deck's 40 ns of settling, which rx itself judges, and half an IF period). I and the source EMF are each
+fitted over the last 50 ns with a constant and a tone, which needs no whole number of periods; on one
+record at tt the fit over 50 ns gave the gain over a whole IF period within 0.0002 dB. gain_err_db is
+their difference.
 if_response.dat in the run folder holds the I path's transimpedance and the model's, 1 to 300 MHz.
 
 The model_evm bench takes each mismatch sample's LO widths and centres (lo_mc's circuit and device order)
