@@ -26,12 +26,17 @@ XW270 lo270 vss cparasitic c=30f
 .control
 set num_threads=1
 save v(lo0) v(lo90) v(lo180) v(lo270) v(vdd) i(VDD)
-* two whole LO periods of every phase after an lo0 pulse; lo_gen is settled from its first pulse
-* A 2 ps max step moves widths and centres by under 0.05 ps against 1 ps, at under half the CPU.
-tran 0.5p 5n 1.7n 2p
+* two whole LO periods of every phase from the second lo0 pulse; lo_skew and the model bench's LO run
+* take the same record
+* The record starts at 1.2 ns to leave out the first lo0 pulse after lo_en, which is off by up to 0.016 dB
+* and 0.07 deg (cold). The two periods from the second end by 4.0 ns at every corner (slow, lo_skew's
+* late clock).
+* A 4 ps max step moves widths and gaps by under 0.08 ps against 2 ps, at about three quarters of its
+* CPU; a longer step saves nothing more, because the edges then set the step.
+tran 0.5p 4.1n 1.2n 4p
 * power over two whole LO periods
-meas tran ivdd avg i(VDD) from=2.55n to=4.55n
-meas tran vvdd avg v(vdd) from=2.55n to=4.55n
+meas tran ivdd avg i(VDD) from=2n to=4n
+meas tran vvdd avg v(vdd) from=2n to=4n
 let lo_power_mw = -ivdd*vvdd*1e3
 echo "lo_power_mw = $&lo_power_mw"
 linearize v(lo0) v(lo90) v(lo180) v(lo270)

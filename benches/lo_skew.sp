@@ -31,12 +31,12 @@ set wr_vecnames
 * CLKN late by 2 ps, then early by 2 ps, each on lo_mc's record
 alterparam skew_ps = 2
 reset
-tran 0.5p 5n 1.7n 2p
+tran 0.5p 4.1n 1.2n 4p
 linearize v(lo0) v(lo90) v(lo180) v(lo270)
 wrdata lo_late.dat v(lo0) v(lo90) v(lo180) v(lo270)
 alterparam skew_ps = -2
 reset
-tran 0.5p 5n 1.7n 2p
+tran 0.5p 4.1n 1.2n 4p
 linearize v(lo0) v(lo90) v(lo180) v(lo270)
 wrdata lo_early.dat v(lo0) v(lo90) v(lo180) v(lo270)
 .endc
