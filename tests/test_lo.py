@@ -7,7 +7,7 @@ import pytest
 import synth
 from lo import measure
 from lo_skew import sensitivity
-from records import MeasureError, read_wrdata
+from records import MeasureError, Record, read_wrdata
 
 
 def figures(tmp_path, gap_level=0.6, **kw):
@@ -76,6 +76,27 @@ def test_extra_pulse_fails(tmp_path):
 def test_short_record_fails(tmp_path):
     with pytest.raises(MeasureError, match="periods"):
         figures(tmp_path, periods=2)
+
+
+def cut_record(tmp_path, start_ns, stop_ns):
+    path = tmp_path / "lo.dat"
+    synth.lo_record(str(path), widths_ps=(245, 245, 245, 245))
+    rec = read_wrdata(str(path))
+    keep = (rec.scale >= start_ns * 1e-9) & (rec.scale <= stop_ns * 1e-9)
+    return Record(rec.path, rec.scale_name, rec.scale[keep], {k: v[keep] for k, v in rec.vectors.items()})
+
+
+def test_record_just_holding_two_periods_is_measured(tmp_path):
+    # lo0 rises at 1.1 ns; its windows need the record from 0.975 to 3.1625 ns
+    f = measure(cut_record(tmp_path, 0.97, 3.165), 1.2, 1e9, 2, 0.6)
+    assert f["width_i_ps"] == pytest.approx(245.0, abs=0.05)
+    assert f["phase_err_deg"] == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("start_ns, stop_ns", [(0.97, 3.16), (0.98, 3.165)])
+def test_record_short_at_either_end_fails(tmp_path, start_ns, stop_ns):
+    with pytest.raises(MeasureError, match="periods"):
+        measure(cut_record(tmp_path, start_ns, stop_ns), 1.2, 1e9, 2, 0.6)
 
 
 def test_cli_needs_a_supply(tmp_path, measure_cli):
