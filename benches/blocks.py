@@ -15,7 +15,8 @@ import model  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*) = ([-+0-9.eE]+|nan|inf)\s*$")
 
-# lo_mc's record: two LO periods from the second lo0 pulse at a 4 ps max step
+# lo_mc's record: two LO periods from the second lo0 pulse at a 4 ps max step, under lo_mc's own
+# trapezoidal options, which come with its circuit
 LO_RUN = """.control
 tran 0.5p 4.1n 1.2n 4p
 linearize v(lo0) v(lo90) v(lo180) v(lo270)

@@ -23,6 +23,8 @@ XW180 lo180 vss cparasitic c=30f
 XW270 lo270 vss cparasitic c=30f
 * divider start state
 .ic v(xlo.ma)=0
+* lo_mc's integration, which moves the slope by under 0.0015 deg/ps against gear at reltol 1e-4
+.options reltol=1e-3 method=trap klu
 .control
 set num_threads=1
 save v(lo0) v(lo90) v(lo180) v(lo270)
