@@ -3,7 +3,8 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test unit signoff pending cases crossings mismatch clock noise-split clean layout extracted layout-plot
+.PHONY: all sim test unit signoff pending cases crossings mismatch clock noise-split clean layout extracted layout-plot \
+        rc-check
 
 all: test
 
@@ -47,6 +48,26 @@ build/extracted/tia_core_reduced.spice: build/gds/tia_core.gds cells/tia_core.sp
 
 layout-plot: build/gds/tia_core.gds
 	$(KLAYOUT_RUN) -r layout/plot.py
+
+# tia_core extracted once with wire resistance (crossings/tia_core_rc.toml), simulated as Magic wrote it,
+# against the reduced capacitance-only netlist that the sign-off simulates: gain and S11 (rx), noise
+# figure (noise) and the loop margins (tia_loop). Writes doc/rc_check.md and fails on a gap above 0.2 dB
+# of gain or 1 dB of S11. CI never runs it: six rx runs, those on the rc netlist two to three times as long.
+RC_CORNERS ?= tt,slow,fast
+RC_BENCHES  = rx noise tia_loop
+RC_NETLIST  = build/extracted/tia_core_rc.spice
+RC_SIM_C    = $(SIGNOFF) sim signoff/humiq.toml $(RC_BENCHES) --corner $(RC_CORNERS) -j $(JOBS) --out build/rc/c
+RC_SIM_RC   = $(SIGNOFF) sim signoff/humiq.toml $(RC_BENCHES) --corner $(RC_CORNERS) -j $(JOBS) \
+              -D tia_netlist=$(RC_NETLIST) --out build/rc/rc
+
+rc-check: extracted
+	$(SIGNOFF) extract crossings/tia_core_rc.toml tia_core -D reduced= --out build/rc/extract
+	mv build/extracted/tia_core.spice $(RC_NETLIST)
+	$(RC_SIM_C)
+	$(RC_SIM_RC)
+	$(PYTHON) layout/rc_check.py $(RC_NETLIST) build/rc/c build/rc/rc --corners $(RC_CORNERS) \
+	  --command "make rc-check" --command "$(RC_SIM_C)" --command "$(RC_SIM_RC)" > build/rc/rc_check.md
+	cp build/rc/rc_check.md doc/rc_check.md
 
 # The bad-record cases of tests/cases are generated; this writes them again.
 cases:

@@ -20,8 +20,14 @@ def parse(argv):
     return ap.parse_args(argv)
 
 
+def base(node):
+    """The net of a node: Magic names the pieces of a net that wire resistance splits NET__*."""
+    return node.split("__")[0]
+
+
 def passive_components(elements, cut):
-    """Net -> component id over the resistors and capacitors of the kit, not through `cut` or a supply."""
+    """Net -> component id over the resistors and capacitors of the kit and the wire resistors, not
+    through `cut` or a supply."""
     parent = {}
 
     def root(n):
@@ -32,38 +38,41 @@ def passive_components(elements, cut):
 
     for words in elements:
         positions, model = terminals(words)
-        if words[0][0].lower() == "x" and model in PASSIVES:
+        if words[0][0].lower() == "r" or (words[0][0].lower() == "x" and model in PASSIVES):
             a, b = words[positions[0]], words[positions[1]]
-            if cut not in (a, b) and not {a, b} & SUPPLIES:
+            if cut not in (base(a), base(b)) and not {base(a), base(b)} & SUPPLIES:
                 parent[root(a)] = root(b)
     return root
 
 
 def open_output(elements, net, feedback_nets):
     """The OTA side of an output: every element on `net` whose other nodes do not reach the feedback
-    network (the TIA's OTA inputs and sensed common mode) through resistors and capacitors."""
+    network (the TIA's OTA inputs and sensed common mode) through resistors and capacitors. In a
+    netlist with wire resistance the OTA side's pieces of `net` become one node, and the wires of
+    `net` stay with the feedback side and the port."""
     root = passive_components(elements, net)
-    targets = {root(n) for n in feedback_nets}
+    nodes = {words[i] for words in elements for i in terminals(words)[0]}
+    targets = {root(n) for n in nodes if base(n) in feedback_nets}
     moved = 0
     for words in elements:
         positions = terminals(words)[0]
-        if net not in (words[i] for i in positions):
+        on = [i for i in positions if base(words[i]) == net]
+        if not on or (words[0][0].lower() == "r" and len(on) == len(positions)):
             continue
-        others = [words[i] for i in positions if words[i] != net and words[i] not in SUPPLIES]
+        others = [words[i] for i in positions if base(words[i]) != net and base(words[i]) not in SUPPLIES]
         if not any(root(n) in targets for n in others):
-            for i in positions:
-                if words[i] == net:
-                    words[i] = net + "_ota"
+            for i in on:
+                words[i] = net + "_ota"
             moved += 1
     return moved
 
 
 def open_gate(elements, net):
-    """The OTA side of an OTA input: the transistors whose gate is `net`."""
+    """The OTA side of an OTA input: the transistors whose gate is on `net` or one of its pieces."""
     moved = 0
     for words in elements:
         positions, model = terminals(words)
-        if model.startswith("sg13_") and words[positions[1]] == net:
+        if model.startswith("sg13_") and base(words[positions[1]]) == net:
             words[positions[1]] = net + "_ota"
             moved += 1
     return moved
@@ -74,6 +83,10 @@ def opened_core(netlist, outputs, gates):
     if "tia_core" not in cells:
         raise DeckError("the netlist holds no subcircuit tia_core")
     elements = flatten(cells, "tia_core")
+    nodes = {words[i] for words in elements for i in terminals(words)[0]}
+    for net in outputs + gates:
+        if net not in nodes:
+            raise DeckError(f"tia_core has no node named {net}")
     for net in outputs:
         tia = "xi_" if net in ("outip", "outin") else "xq_"
         if open_output(elements, net, [tia + "inp", tia + "inn", tia + "ocm"]) == 0:

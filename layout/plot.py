@@ -15,10 +15,11 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 
-# the cap plates would hide the devices: MIM is drawn hollow, and the plates, vias and marks not at all
+# the cap plates and straps would hide the devices: MIM and TopMetal1 are drawn hollow, and the
+# plates, vias and marks not at all
 for layer in view.each_layer():
     if layer.source_layer in (36, 126, 125, 129, 67, 66, 128, 52, 51, 63):
-        layer.visible = layer.source_layer in (36,)
+        layer.visible = layer.source_layer in (36, 126)
         layer.dither_pattern = 1
 view.zoom_fit()
 box = view.active_cellview().cell.dbbox()
