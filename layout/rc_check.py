@@ -13,12 +13,14 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import wires  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+# row, what it is, unit, the gap that is a layout fault, and the worst of a corner's values (the margins
+# have one value for each of three loadings)
 ROWS = [
-    ("conv_gain", "conversion gain", "dB", 0.2),
-    ("s11", "S11", "dB", 1.0),
-    ("noise_figure", "DSB noise figure (estimate)", "dB", None),
-    ("tia_pm_dm", "TIA differential loop phase margin", "deg", None),
-    ("tia_pm_cm", "TIA common-mode loop phase margin", "deg", None),
+    ("conv_gain", "conversion gain", "dB", 0.2, min),
+    ("s11", "S11", "dB", 1.0, max),
+    ("noise_figure", "DSB noise figure (estimate)", "dB", None, max),
+    ("tia_pm_dm", "TIA differential loop phase margin, worst loading", "deg", None, min),
+    ("tia_pm_cm", "TIA common-mode loop phase margin, worst loading", "deg", None, min),
 ]
 
 
@@ -34,7 +36,7 @@ def values(folder):
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
             try:
-                found[(record["row"], record["where"].split()[0])] = float(record["value"])
+                found.setdefault((record["row"], record["where"].split()[0].rstrip(",")), []).append(float(record["value"]))
             except ValueError as error:
                 raise CheckError(f"{path}: row {record['row']} has no number ({record['value']!r})") from error
     return found
@@ -75,11 +77,11 @@ def main(argv=None):
 
     faults, table = [], ["| row | corner | capacitance only | with wire resistance | difference |",
                          "|---|---|---|---|---|"]
-    for row, about, unit, bound in ROWS:
+    for row, about, unit, bound, worst in ROWS:
         for corner in corners:
             if (row, corner) not in c or (row, corner) not in rc:
                 raise CheckError(f"row {row} at {corner} is missing from a run")
-            a, b = c[(row, corner)], rc[(row, corner)]
+            a, b = worst(c[(row, corner)]), worst(rc[(row, corner)])
             table.append(f"| {about} | {corner} | {a:.2f} {unit} | {b:.2f} {unit} | {b - a:+.2f} {unit} |")
             if bound is not None and abs(b - a) > bound:
                 faults.append(f"{about} at {corner} moves {b - a:+.2f} {unit} (more than {bound} {unit})")

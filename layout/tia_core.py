@@ -145,14 +145,15 @@ RESISTORS = len(ROWS) - 2
 SHUNTS = len(ROWS) - 1
 
 # wide tracks (layer, width um) by channel; the channel below a row has the row's index. In the
-# channel under the resistors bb lies on top, next to R_B and the tst gate, and z below it.
+# channel under the resistors bb lies on top, next to R_B and the tst gate, and z below it; in the one
+# above them in lies on top, so that C_BB2's plates reach it on TopMetal1 alone, and out below it.
 WIDE = {
     RESISTORS: {"bbp": ("m3", 4.0), "bbn": ("m3", 4.0), "z1": ("top1", 5.0), "z2": ("top1", 5.0),
-                "outp": ("m3", 2.0), "outn": ("m3", 2.0), "x1": ("m3", 1.0), "x2": ("m3", 1.0)},
+                "outp": ("m3", 2.0), "outn": ("m3", 2.0), "x1": ("m3", 2.0), "x2": ("m3", 2.0)},
     SHUNTS: {"inp": ("top1", 8.0), "inn": ("top1", 8.0), "outn": ("top1", 3.0), "outp": ("top1", 3.0)},
 }
 # from the row below upwards; listed nets come after the others, in this order
-LAST = {RESISTORS: ["z2", "z1", "bbn", "bbp"], SHUNTS: ["inp", "inn", "outn", "outp"]}
+LAST = {RESISTORS: ["z2", "z1", "bbn", "bbp"], SHUNTS: ["outp", "outn", "inn", "inp"]}
 # pins that come down to these nets on Metal2; every other pin that comes down does so on Metal4, above
 # the Metal2 stubs of the row below
 STRAIGHT = {"bbp", "bbn"}
@@ -164,9 +165,7 @@ PORTS = {"I": {"bbp": "bbip", "bbn": "bbin", "outp": "outip", "outn": "outin"},
          "": {"vdd": "vdd", "vss": "vss", "ibias": "vbias", "vcm": "vcm", "tst": "tst"}}
 # spine columns, each pair between two of vss so that both members see the same neighbours
 PAIRS = [("inp", "inn"), ("outp", "outn"), ("x1", "x2"), ("s7", "s8")]
-COLUMN = {"vdd": 4.0, "vss": 4.0, "outp": 3.0, "outn": 3.0, "inp": 1.0, "inn": 1.0, "x1": 1.0, "x2": 1.0}
-# columns of the spine sit this far apart, which keeps the outputs' coupling to each other small
-SPINE_GAP = 0.5
+COLUMN = {"vdd": 4.0, "vss": 4.0, "outp": 4.0, "outn": 4.0, "inp": 1.0, "inn": 1.0, "x1": 1.0, "x2": 1.0}
 TRACK_WIDTH = {"vdd": 2.0, "vss": 2.0, "ts": 2.0, "outp": 1.0, "outn": 1.0}
 
 LAYER = {"poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
@@ -508,7 +507,7 @@ def spine_order(nets):
     for net in order:
         w = COLUMN.get(net, TRACK)
         columns.append((net, x + w / 2, w))
-        x += w + SPINE_GAP
+        x += w + 0.5
     return columns, x
 
 

@@ -112,8 +112,12 @@ and 5 ps.
 
 These three plots are drawn by doc/plots/make_plots.py from the rx, lo_mc and model records of that run
 (tt; tia_core extracted, lo_gen schematic). The drawn core below is drawn by layout/plot.py
-(`make layout-plot`): the I TIA above the bias bank, the Q TIA mirrored below it, the input pairs and the
-bank as common-centroid arrays, C_BB2 and C_F at the ends; 273 by 695 um.
+(`make layout-plot`): the I TIA above the bias bank, the Q TIA mirrored below it. In each TIA the input
+pair is five ABBA rows on a tail strap fed at the array's centre, then the output stage and the ABBA
+first-stage loads, a row of R_Z, the tst gate, R_B and R_F, and one row of C_BB2 and C_F pieces in ABBA
+order; the bb, in, out and z nets run on TopMetal1 straps (drawn hollow) with via arrays. 298 by 722 um.
+The wiring in series with the core's resistors is checked with wire resistance by `make rc-check`
+(doc/rc_check.md).
 
 ![tia_core as drawn](doc/plots/tia_core_layout.png)
 
