@@ -60,11 +60,19 @@ RC_SIM_C    = $(SIGNOFF) sim signoff/humiq.toml $(RC_BENCHES) --corner $(RC_CORN
 RC_SIM_RC   = $(SIGNOFF) sim signoff/humiq.toml $(RC_BENCHES) --corner $(RC_CORNERS) -j $(JOBS) \
               -D tia_netlist=$(RC_NETLIST) --out build/rc/rc
 
-rc-check: extracted
+$(RC_NETLIST): build/gds/tia_core.gds cells/tia_core.sp cells/tia.sp crossings/tia_core_rc.toml
 	$(SIGNOFF) extract crossings/tia_core_rc.toml tia_core -D reduced= --out build/rc/extract
-	mv build/extracted/tia_core.spice $(RC_NETLIST)
-	$(RC_SIM_C)
-	$(RC_SIM_RC)
+	mv build/extracted/tia_core.spice $@
+
+# A row missed at a corner where it is not judged (power at fast) makes signoff sim exit 1, so its exit
+# is not taken: rc_check.py judges the records, and fails on any that is missing.
+build/rc/c/spec/values.csv: build/extracted/tia_core_reduced.spice
+	-$(RC_SIM_C)
+
+build/rc/rc/spec/values.csv: $(RC_NETLIST)
+	-$(RC_SIM_RC)
+
+rc-check: build/rc/c/spec/values.csv build/rc/rc/spec/values.csv
 	$(PYTHON) layout/rc_check.py $(RC_NETLIST) build/rc/c build/rc/rc --corners $(RC_CORNERS) \
 	  --command "make rc-check" --command "$(RC_SIM_C)" --command "$(RC_SIM_RC)" > build/rc/rc_check.md
 	cp build/rc/rc_check.md doc/rc_check.md

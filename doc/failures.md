@@ -187,6 +187,29 @@ bench and corner named.
   second-stage loads lifted the outputs. Fix: every drawn unit keeps the schematic's finger width, and
   an odd count of tail units is drawn as twice as many half units of whole fingers; the draw then gave
   0.277 V, as the schematic.
+- **Wiring about as large as R_B in series with it** (design review, by the kit's sheet figures, on the
+  core drawn on 0.5 um tracks): R_B reached its channel through about 30 um of 0.2 um Metal2 and single
+  vias, about 63 ohm; R_Z got 12 % more; the I TIA's supply current crossed the Q half, about 7 mV on its
+  vss. Cause: every net ran on 0.5 um tracks joined by single vias, each resistor sat where its row put
+  it, and the supply ports were labelled at one end of the spine. Fix: the resistors sit at the edges of
+  their channels with Metal1 pads and via arrays on both heads; in and out run on TopMetal1 straps (8 and
+  3 um), z on TopMetal1 and bb on a 4 um Metal3 strap beside R_B and the tst gate, with via arrays over
+  every crossing; the supply and bias ports are labelled at the bank. By hand from the drawn straps and
+  the kit's figures (Metal2 to Metal5 88, TopMetal1 18 mohm a square, 9 ohm a via, 2.2 ohm a TopVia1)
+  the wiring in series with R_B is 0.90 ohm (1.5 %) and with R_Z 10.4 ohm (1.9 %); `make rc-check`
+  (doc/rc_check.md) shows the rest.
+- **The pair's centroid did not cancel the tail's own IR drop** (design review): its rows held A:B as
+  3:2, 2:3, 2:3, 3:2 on a tail strap fed from one end, about 0.28 mV of systematic offset. Fix: five rows
+  of four units, ABBA and BAAB, each row's tail track fed at the array's centre by a Metal4 strap from
+  the bank; the fixed loads are drawn finger by finger in ABBA order.
+- **Differential loop margin 51.2 deg at cold** (tia_loop, extracted, first draw on straps; 55.7 deg on
+  0.5 um tracks). Cause: the straps and a via column on every finger added about 185 fF to each output
+  and 345 fF to each first-stage node (Magic, capacitance only). Fix: via columns only on the output
+  stage and the tst gate, whose wiring is in series with R_Z and the switch; 3 um TopMetal1 for out and
+  4 um spine columns; 52.5 deg (signoff/pending, tia_pm_target).
+- **Slt.c on Metal5** (signoff run signoff/tia_core.toml, drc): the feed of the vss plane under C_BB2, one
+  Metal5 region 81 um tall over the spine, was wider than 30 um without slits. Fix: the feed is cut into
+  strips 20 um tall, each tied to every vss column by a via array.
 
 ## Planted faults
 
