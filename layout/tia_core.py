@@ -544,8 +544,17 @@ def wire(cell, pin, track, between=()):
     stack(cell, layer, lower, x1, y1, x2, y2)
 
 
+def feeds(plane):
+    """Spans of the Metal5 strips that tie the vss plane to the spine, each narrow enough to need no
+    slits (Slt.c)."""
+    count = int((plane[3] - plane[1] + 3.0) / 23.0)
+    pitch = (plane[3] - plane[1] + 3.0) / count
+    return [(plane[1] + j * pitch, plane[1] + (j + 1) * pitch - 3.0) for j in range(count)]
+
+
 def half(cell, x0):
-    """One TIA; gives its spine columns, its ts strap, and the tracks of each channel."""
+    """One TIA; gives its spine columns, the x of its tail strap, the tracks of each channel and the x
+    of its bb ports."""
     specs, nets = channels()
     columns, _ = spine_order(nets)
     tracks, wired, y = [], [[] for _ in range(len(ROWS) + 1)], 0.0
@@ -598,31 +607,24 @@ def half(cell, x0):
                     xs.append(cx)
                     join(cell, layer, cx - cw / 2, ty - w / 2, cx + cw / 2, ty + w / 2)
             box(cell, layer, min(xs) - 0.1, ty - w / 2, max(xs) + 0.1, ty + w / 2)
-    spans = []
     for net, cx, cw in columns:
         ys = [t[net][0] for t in tracks if net in t] + ([0.0] if net in SHARED else [])
         if net == "vss":
             ys.append(plane[3])
-            count = int((plane[3] - plane[1] + 3.0) / 23.0)
-            pitch = (plane[3] - plane[1] + 3.0) / count
-            for j in range(count):
-                cuts(cell, "via4", cx - cw / 2, plane[1] + j * pitch, cx + cw / 2, plane[1] + j * pitch + pitch - 3.0)
+            for low, high in feeds(plane):
+                cuts(cell, "via4", cx - cw / 2, low, cx + cw / 2, high)
         box(cell, "m4", cx - cw / 2, min(ys) - 0.25, cx + cw / 2, max(ys) + 0.25)
-        spans.append((net, cx, cw))
 
-    # the CB pieces' bottom plates are one vss plane, tied to every vss column by strips of Metal5
-    # narrow enough to need no slits (Slt.c)
+    # the CB pieces' bottom plates are one vss plane, tied to every vss column
     left = min(cx - cw / 2 for n, cx, cw in columns if n == "vss")
     box(cell, "m5", plane[0], plane[1], plane[2], plane[3])
-    count = int((plane[3] - plane[1] + 3.0) / 23.0)
-    pitch = (plane[3] - plane[1] + 3.0) / count
-    for j in range(count):
-        box(cell, "m5", left, plane[1] + j * pitch, plane[0] + 1.0, plane[1] + j * pitch + pitch - 3.0)
+    for low, high in feeds(plane):
+        box(cell, "m5", left, low, plane[0] + 1.0, high)
 
     # the pair's tail strap, fed from the bank at the array's centre
     ts_top = max(t["ts"][0] for t in tracks if "ts" in t)
     box(cell, "m4", pair_x - 1.0, 0.0, pair_x + 1.0, ts_top + 1.0)
-    return spans, pair_x, tracks, port_x
+    return columns, pair_x, tracks, port_x
 
 
 def label(cell, net, layer, x, y, w=0.5, h=0.5):
