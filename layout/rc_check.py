@@ -8,6 +8,7 @@ import datetime
 import os
 import subprocess
 import sys
+import textwrap
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import wires  # noqa: E402
@@ -46,20 +47,6 @@ def git(*args):
     return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
 
 
-def wiring(netlist):
-    """The table of layout/wires.py for this netlist."""
-    with open(netlist) as handle:
-        cells = wires.subcircuits(handle.read())
-    body = wires.logical_lines("\n".join(cells["tia_core"][1]))
-    found, edges = wires.devices(body), wires.wires(body)
-    rows = {side: wires.paths(found, edges, side) for side in wires.SIDES}
-    lines = ["| path | I (ohm) | Q (ohm) | of the device |", "|---|---|---|---|"]
-    for (name, device, r_i), (_, _, r_q) in zip(rows["I"], rows["Q"]):
-        share = f"{100 * max(r_i, r_q) / device:.2f} %" if device else ""
-        lines.append(f"| {name} | {r_i:.2f} | {r_q:.2f} | {share} |")
-    return lines
-
-
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("netlist", help="Magic's netlist of tia_core with wire resistance")
@@ -73,7 +60,9 @@ def main(argv=None):
     commit = git("rev-parse", "--short", "HEAD")
     if git("status", "--porcelain", "--untracked-files=no"):
         commit += " with uncommitted changes"
-    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    ended = [datetime.datetime.fromtimestamp(os.path.getmtime(os.path.join(run, "spec", "values.csv")),
+                                             datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+             for run in (args.c_run, args.rc_run)]
 
     faults, table = [], ["| row | corner | capacitance only | with wire resistance | difference |",
                          "|---|---|---|---|---|"]
@@ -86,28 +75,34 @@ def main(argv=None):
             if bound is not None and abs(b - a) > bound:
                 faults.append(f"{about} at {corner} moves {b - a:+.2f} {unit} (more than {bound} {unit})")
 
+    text = [
+        "The sign-off simulates tia_core as Magic extracts it with capacitance only, reduced to the "
+        "schematic's unit devices by layout/reduce.py. This check extracts the core once more with wire "
+        "resistance and simulates Magic's netlist as it is, finger by finger and with every wire piece, "
+        "because the reduction merges the fingers of one net. Every other block is its schematic in both "
+        "runs. A gap above 0.2 dB of gain or 1 dB of S11 is a layout fault.",
+        "For tia_loop, benches/opened.py opens each output in the rc netlist as in the other: the output "
+        "stage and R_Z, whose pieces of the output net become the one node outip_ota, against the feedback "
+        "network, the port and the wire pieces between them. The wiring between the output stage's drains "
+        "and R_Z is therefore left out of the loop runs alone.",
+    ]
     out = ["# Wire resistance check of tia_core", ""]
-    out += ["The sign-off simulates tia_core as Magic extracts it with capacitance only, reduced to the "
-            "schematic's unit devices by layout/reduce.py. This check extracts the core once more with wire "
-            "resistance and simulates Magic's netlist as it is, finger by finger and with every wire piece, "
-            "because the reduction merges the fingers of one net and would merge the pieces too. Every other "
-            "block is its schematic in both runs. A gap above 0.2 dB of gain or 1 dB of S11 is a layout fault.",
-            "",
-            "For tia_loop, benches/opened.py opens each output in the rc netlist as in the other: the output "
-            "stage and R_Z, whose pieces of the output net become the one node outip_ota, against the feedback "
-            "network, the port and the wire pieces between them. The wiring between the output stage's drains "
-            "and R_Z is therefore left out of the loop runs alone.",
-            "",
-            "## Run", ""]
-    out += [f"{date}, commit {commit}, ngspice with the kit's models, corners {', '.join(corners)}:", ""]
+    for paragraph in text:
+        out += textwrap.wrap(paragraph, 110) + [""]
+    out += ["## Run", ""]
+    out += textwrap.wrap(f"Commit {commit}, ngspice with the kit's models, corners {', '.join(corners)}; the "
+                         f"runs ended {ended[0]} (capacitance only) and {ended[1]} (wire resistance). "
+                         "Commands:", 110) + [""]
     out += ["    " + command for command in args.command] + [""]
     out += ["## Receiver rows", ""] + table + [""]
-    out += ["## Wiring in series with the core's resistors", "",
-            "Resistance between the named terminals in Magic's network of each net, each set of terminals "
-            "joined as one node. Magic counts the contact row of each resistor head as wiring too (about "
-            "15 ohm over the contacts that fit across the head: 0.5 ohm for R_B, 2.6 ohm for R_Z, 3.1 ohm for "
-            "an R_F piece), which the kit's rppd model already holds in its head resistance.", ""]
-    out += wiring(args.netlist) + [""]
+    out += ["## Wiring in series with the core's resistors and the tst gate", ""]
+    out += textwrap.wrap(
+        "Resistance between the named terminals in Magic's network of each net, each set of terminals joined "
+        "as one node (layout/wires.py). Magic also counts the contact row of each resistor head as wiring, "
+        "at 15 ohm a contact: about 0.5 ohm a head of R_B, 2.5 ohm of R_Z and 3 ohm of an R_F piece, which "
+        "the kit's rppd model already holds in its head resistance. The tst gate is its NMOS and PMOS in "
+        "parallel, about 58 ohm at tt with both ends at 0.3 V.", 110) + [""]
+    out += wires.table(args.netlist) + [""]
     if faults:
         out += ["## Layout faults", ""] + [f"- {fault}" for fault in faults] + [""]
     print("\n".join(out))

@@ -11,6 +11,9 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
 from netlist import DeckError, logical_lines, subcircuits, terminals  # noqa: E402
 
+# the devices in series, in ohm at tt: the resistors' values, and the tst gate's NMOS and PMOS in
+# parallel with both ends at 0.3 V
+DEVICES = {"R_B": 61.5, "R_F": 1500, "R_Z": 550, "tst gate": 58}
 SIDES = {"I": ("xi_", "bbip", "bbin", "outip", "outin"), "Q": ("xq_", "bbqp", "bbqn", "outqp", "outqn")}
 
 
@@ -93,39 +96,50 @@ def paths(found, edges, side):
     def on(devs, net):
         return [n for d in devs for n in d[3] if base(n) == net]
 
+    loads = pick(found, "sg13_lv_nmos", 6.5, 2, x1)
     return [
-        ("R_B, from port bb to its head", 61.5, resistance(edges, bbp, [bbp], on(rb, bbp))),
-        ("R_B, from its head to the C_BB2 plates", 61.5, resistance(edges, inp, on(rb, inp), on(cb, inp))),
-        ("R_B, from its head to the R_F heads", 61.5, resistance(edges, inp, on(rb, inp), on(rf, inp))),
-        ("R_F, from its heads to port out", 1500, resistance(edges, outn, on(rf, outn), [outn])),
-        ("R_Z, from its head to the output stage's drains", 550,
-         resistance(edges, outp, on(rz, outp), on(drivers, outp))),
-        ("R_Z, from its head to the C_C plate", 550, resistance(edges, z1, on(rz, z1), on(cc, z1))),
-        ("C_C, from its plate to the first stage's loads", 550,
-         resistance(edges, x1, on(cc, x1), on(pick(found, "sg13_lv_nmos", 6.5, 2, x1), x1))),
-        ("tst gate, from port bbp to its drains", None, resistance(edges, bbp, [bbp], on(tst, bbp))),
-        ("tst gate, from port bbn to its sources", None, resistance(edges, bbn, [bbn], on(tst, bbn))),
+        ("R_B", "port bb to its head", resistance(edges, bbp, [bbp], on(rb, bbp))),
+        ("R_B", "its head to the C_BB2 plates", resistance(edges, inp, on(rb, inp), on(cb, inp))),
+        ("R_F", "its heads to R_B's head", resistance(edges, inp, on(rf, inp), on(rb, inp))),
+        ("R_F", "its heads to port out", resistance(edges, outn, on(rf, outn), [outn])),
+        ("R_Z", "its head to the output stage's drains", resistance(edges, outp, on(rz, outp), on(drivers, outp))),
+        ("R_Z", "its head to the C_C plate", resistance(edges, z1, on(rz, z1), on(cc, z1))),
+        ("R_Z", "the C_C plate to the first stage's loads", resistance(edges, x1, on(cc, x1), on(loads, x1))),
+        ("tst gate", "port bbp to its drains", resistance(edges, bbp, [bbp], on(tst, bbp))),
+        ("tst gate", "port bbn to its sources", resistance(edges, bbn, [bbn], on(tst, bbn))),
     ]
+
+
+def table(path):
+    """Lines of a table: each path and, for each device, the sum of its paths against its value."""
+    with open(path) as fh:
+        cells = subcircuits(fh.read())
+    if "tia_core" not in cells:
+        raise DeckError(f"{path} holds no subcircuit tia_core")
+    body = logical_lines("\n".join(cells["tia_core"][1]))
+    found, edges = devices(body), wires(body)
+    if not edges:
+        raise DeckError(f"{path} has no wire resistance")
+    rows = {side: paths(found, edges, side) for side in SIDES}
+    lines = ["| in series with | path | I (ohm) | Q (ohm) |", "|---|---|---|---|"]
+    for device in DEVICES:
+        total = {side: 0.0 for side in SIDES}
+        for (name, what, r_i), (_, _, r_q) in zip(rows["I"], rows["Q"]):
+            if name == device:
+                lines.append(f"| {device} | {what} | {r_i:.2f} | {r_q:.2f} |")
+                total["I"] += r_i
+                total["Q"] += r_q
+        share = 100 * max(total.values()) / DEVICES[device]
+        lines.append(f"| {device} ({DEVICES[device]:g} ohm) | sum | {total['I']:.2f} | {total['Q']:.2f} "
+                     f"({share:.1f} %) |")
+    return lines
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("netlist", help="Magic's netlist of tia_core with wire resistance")
     args = ap.parse_args(argv)
-    with open(args.netlist) as fh:
-        cells = subcircuits(fh.read())
-    if "tia_core" not in cells:
-        raise DeckError(f"{args.netlist} holds no subcircuit tia_core")
-    body = [ln for ln in logical_lines("\n".join(cells["tia_core"][1]))]
-    found, edges = devices(body), wires(body)
-    if not edges:
-        raise DeckError(f"{args.netlist} has no wire resistance")
-    rows = {side: paths(found, edges, side) for side in SIDES}
-    print("| path | I (ohm) | Q (ohm) | share of the device, worse side |")
-    print("|---|---|---|---|")
-    for (name, device, r_i), (_, _, r_q) in zip(rows["I"], rows["Q"]):
-        share = f"{100 * max(r_i, r_q) / device:.2f} %" if device else ""
-        print(f"| {name} | {r_i:.3f} | {r_q:.3f} | {share} |")
+    print("\n".join(table(args.netlist)))
 
 
 if __name__ == "__main__":

@@ -68,6 +68,45 @@ def test_gate_opened_at_the_pair_alone():
         opened_core(SCHEMATIC, [], ["bbp"])
 
 
+# Magic's netlist with wire resistance: flat, each net in pieces NET__* joined by wire resistors, supplies too
+WIRED = """
+.subckt tia_core bbp outip vdd vss
+X1 outip__t0 xi_x1 vss__t1 vss__t1 sg13_lv_nmos w=5u l=0.3u
+X2 outip__t1 xi_x1 vss__t2 vss__t2 sg13_lv_nmos w=5u l=0.3u
+X3 xi_x1 xi_inp__t0 xi_ts xi_ts sg13_lv_pmos w=5u l=0.2u
+X4 xi_x2 xi_inp__t1 xi_ts xi_ts sg13_lv_pmos w=5u l=0.2u
+X5 xi_inn outip__t2 vss__t0 rppd w=3u l=19u
+X6 bbp xi_inp__t2 vss__t0 rppd w=10u l=2u
+Rw0 outip outip__t2 0.3
+Rw1 outip outip__t0 0.5
+Rw2 outip__t0 outip__t1 0.2
+Rw3 xi_inp xi_inp__t0 1.0
+Rw4 xi_inp xi_inp__t1 1.0
+Rw5 xi_inp xi_inp__t2 0.1
+Rw6 vss vss__t0 0.1
+Rw7 vss__t0 vss__t1 0.1
+Rw8 vss__t1 vss__t2 0.1
+C0 outip__t1 vss__t2 2f
+.ends tia_core
+"""
+
+
+def test_output_opened_in_a_netlist_with_wire_resistance():
+    devices = core(opened_core(WIRED, ["outip"], []))
+    assert devices["X_x1"][0] == devices["X_x2"][0] == "outip_ota"
+    assert devices["X_x5"][1] == "outip__t2"
+    assert devices["R_rw0"] == ["outip", "outip__t2", "0.3"]
+    assert devices["C_c0"][0] == "outip_ota"
+
+
+def test_gate_opened_on_every_piece_of_the_net():
+    devices = core(opened_core(WIRED, [], ["xi_inp"]))
+    assert devices["X_x3"][1] == devices["X_x4"][1] == "xi_inp_ota"
+    assert devices["X_x6"][1] == "xi_inp__t2"
+    with pytest.raises(DeckError, match="no node named"):
+        opened_core(WIRED, [], ["xi_inq"])
+
+
 UNITS = {
     ("sg13_lv_pmos", 200, "g", "vdd", frozenset(("d", "vdd"))): [
         (["d", "g", "vdd", "vdd"], {"w": "10u", "l": "0.2u", "ng": "2"}),
