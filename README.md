@@ -114,8 +114,9 @@ These three plots are drawn by doc/plots/make_plots.py from the rx, lo_mc and mo
 (tt; tia_core extracted, lo_gen schematic). The drawn core below is drawn by layout/plot.py
 (`make layout-plot`): the I TIA above the bias bank, the Q TIA mirrored below it. In each TIA the input
 pair is five ABBA rows on a tail strap fed at the array's centre, then the output stage and the ABBA
-first-stage loads, a row of R_Z, the tst gate, R_B and R_F, and one row of C_BB2 and C_F pieces in ABBA
-order; the bb, in, out and z nets run on TopMetal1 straps (drawn hollow) with via arrays. 298 by 722 um.
+first-stage loads, a row of C_C and R_Z, the tst gate, R_B and R_F, and one row of C_BB2 and C_F pieces in
+ABBA order; the in, out and z nets run on TopMetal1 straps (drawn hollow) and bb on a Metal3 strap beside
+R_B and the tst gate, with via arrays at every crossing. 300 by 726 um.
 The wiring in series with the core's resistors is checked with wire resistance by `make rc-check`
 (doc/rc_check.md).
 

@@ -256,9 +256,10 @@ The model's IF response follows one pole. It matches the transistors' magnitude 
 The first three are drawn by doc/plots/make_plots.py from the rx, lo_mc and model records of the
 sign-off run named in the electrical table (tt; tia_core extracted, lo_gen schematic). The drawn core is
 drawn by layout/plot.py (`make layout-plot`): the I TIA above the bias bank, the Q TIA mirrored below
-it, 298 by 722 um. In each TIA the input pair is five ABBA rows on a tail strap fed at the array's centre,
-then the output stage and the ABBA first-stage loads, a row of R_Z, the tst gate, R_B and R_F, and one row
-of C_BB2 and C_F pieces in ABBA order. The bb, in, out and z nets run on TopMetal1 straps (drawn hollow)
-with via arrays, and the supply and bias ports are labelled at the bank, between the two TIAs. The wiring
+it, 300 by 726 um. In each TIA the input pair is five ABBA rows on a tail strap fed at the array's centre,
+then the output stage and the ABBA first-stage loads, a row of C_C and R_Z, the tst gate, R_B and R_F, and
+one row of C_BB2 and C_F pieces in ABBA order. The in, out and z nets run on TopMetal1 straps (drawn
+hollow) and bb on a Metal3 strap beside R_B and the tst gate, with via arrays at every crossing; the supply
+and bias ports are labelled at the bank, between the two TIAs. The wiring
 resistance in series with the core's resistors, and what it does to gain, S11, noise figure and the loop
 margins, is recorded in doc/rc_check.md.
