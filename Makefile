@@ -52,12 +52,13 @@ layout-plot: build/gds/tia_core.gds
 # tia_core extracted once with wire resistance (crossings/tia_core_rc.toml), simulated as Magic wrote it,
 # against the reduced capacitance-only netlist that the sign-off simulates: gain and S11 (rx), noise
 # figure (noise) and the loop margins (tia_loop). Writes doc/rc_check.md and fails on a gap above 0.2 dB
-# of gain or 1 dB of S11. CI never runs it: six rx runs, those on the rc netlist two to three times as long.
+# of gain or 1 dB of S11. CI never runs it: six rx runs, those on the rc netlist several times as long
+# (crossings/humiq_rc.toml lengthens the time-outs).
 RC_CORNERS ?= tt,slow,fast
 RC_BENCHES  = rx noise tia_loop
 RC_NETLIST  = build/extracted/tia_core_rc.spice
 RC_SIM_C    = $(SIGNOFF) sim signoff/humiq.toml $(RC_BENCHES) --corner $(RC_CORNERS) -j $(JOBS) --out build/rc/c
-RC_SIM_RC   = $(SIGNOFF) sim signoff/humiq.toml $(RC_BENCHES) --corner $(RC_CORNERS) -j $(JOBS) \
+RC_SIM_RC   = $(SIGNOFF) sim crossings/humiq_rc.toml $(RC_BENCHES) --corner $(RC_CORNERS) -j $(JOBS) \
               -D tia_netlist=$(RC_NETLIST) --out build/rc/rc
 
 $(RC_NETLIST): build/gds/tia_core.gds cells/tia_core.sp cells/tia.sp crossings/tia_core_rc.toml
@@ -69,7 +70,7 @@ $(RC_NETLIST): build/gds/tia_core.gds cells/tia_core.sp cells/tia.sp crossings/t
 build/rc/c/spec/values.csv: build/extracted/tia_core_reduced.spice
 	-$(RC_SIM_C)
 
-build/rc/rc/spec/values.csv: $(RC_NETLIST)
+build/rc/rc/spec/values.csv: $(RC_NETLIST) crossings/humiq_rc.toml
 	-$(RC_SIM_RC)
 
 rc-check: build/rc/c/spec/values.csv build/rc/rc/spec/values.csv
