@@ -33,6 +33,15 @@ XBUF bin out en ib vddio vdd 0 testbuf
 * tester
 RL out 0 10k
 CL out 0 20p
+* operating point guess
+* From zero, Newton overflows in the buffer and ngspice falls back to gmin stepping, which cost more
+* iterations than the transient. These nodes, held only until the first solution and then released, let
+* the direct solution converge in most runs. The answer does not depend on them.
+.nodeset v(ib)={vddio-1.05} v(xbuf.xamp.nbx)=1.0 v(xbuf.xamp.vcn)=1.15 v(xbuf.xamp.fbx)=0.29
++ v(xbuf.xamp.vabn)=1.56 v(xbuf.xamp.vbt)={vddio-1.05} v(xbuf.xamp.vcp)={vddio-1.33}
++ v(xbuf.xamp.vabp)={vddio-1.93} v(xbuf.xamp.f1)=0.36 v(xbuf.xamp.f2)=0.36 v(xbuf.xamp.gn)=0.67
++ v(xbuf.xamp.d1)={vddio-0.97} v(xbuf.xamp.gp)={vddio-0.81} v(out)={vfar}
+.nodeset v(vref_n)=0.27 v(vref_p)={vdd-0.57}
 .control
 save v(out) v(s1)
 * The max step is 50 ns: the output settles within 1 us, and against a 2 ns step the error of every
