@@ -34,7 +34,7 @@ XBUF bin out en ib vddio vdd 0 testbuf
 RL out 0 10k
 CL out 0 20p
 * operating point guess
-* From zero, Newton overflows in the buffer and ngspice falls back to gmin stepping, which cost more
+* From zero, Newton overflows to NaN and ngspice falls back to gmin stepping, which cost more
 * iterations than the transient. These nodes, held only until the first solution and then released, let
 * the direct solution converge in most runs. The answer does not depend on them.
 .nodeset v(ib)={vddio-1.05} v(xbuf.xamp.nbx)=1.0 v(xbuf.xamp.vcn)=1.15 v(xbuf.xamp.fbx)=0.29
