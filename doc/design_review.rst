@@ -152,7 +152,9 @@ each with the run that made it.
      - TopMetal1 straps and via arrays on the bb, in, out and z nets, each resistor at its channel's
        edge, supplies labelled on both halves
      - `make rc-check`: conv_gain, s11, nf and both tia_loop margins at tt, slow and fast with wire
-       resistance against the capacitance-only netlist (doc/rc_check.md)
+       resistance against the capacitance-only netlist (doc/rc_check.md). Open: the check has not run to
+       its end (its rx runs on Magic's unreduced netlist with wire resistance), and the tst gate's series
+       wiring is 3.1 ohm against 1.2 ohm (signoff/pending, rc_check and tia_core_wiring)
    * - E5
      - the netlist reduction could hide a finger that differs from the schematic, and dropped capacitance
        with no bound
@@ -167,7 +169,10 @@ each with the run that made it.
      - moderate
      - every pair row holds equal A and B counts and the tail strap is fed at the array's centre; the
        fixed loads in ABBA order; C_F split and cross-coupled
-     - core_offset (signoff/tia_core.toml) and tia_offset on the redrawn core
+     - core_offset (signoff/tia_core.toml) and tia_offset on the redrawn core: 0.21 and 0.31 mV sigma in
+       the run named in the README (0.24 and 0.27 mV on the core as drawn before). A sigma cannot show the
+       tail strap's IR drop, and the capacitance-only netlist has none; the rc netlist's nominal offset
+       has not been run
    * - G5
      - CI went over its CPU budget, before rf_core adds its extraction and LO benches
      - serious

@@ -79,44 +79,44 @@ place of its schematic, or from the model. Rows marked stretch gate nothing.
 
 <!-- electrical table: written by doc/tables.py from a sign-off run; not edited by hand -->
 
-Run: `.ci/run` through `make test` in a fresh clone of commit b23310e with an empty HOME, 2026-12-22, 04:08 to 04:31 UTC (signoff run of signoff/humiq.toml and signoff/tia_core.toml, both SIGNOFF PASS).
+Run: `.ci/run` through `make test` in a fresh clone of commit 2c85490 with an empty HOME, 2026-12-22, 17:55 to 18:10 UTC (signoff run of signoff/humiq.toml and signoff/tia_core.toml, both SIGNOFF PASS).
 
 | row | parameter | limit | typical (tt) | worst | where | basis | status |
 |---|---|---|---|---|---|---|---|
 | conv_gain | Conversion gain, available source voltage to differential I output, 10 MHz IF | >= 15 dB | 22.33 | 21.55 dB | slow | schematic, tia_core extracted | met |
-| s11 | S11 against 100 ohm at 1.010 GHz, from incident and reflected waves | <= -8 dB | -19.37 | -13.34 dB | fast | schematic, tia_core extracted | met |
-| tia_offset_sigma | TIA input-referred offset, sigma at 27 C | sigma <= 2 mV |  | 0.2686 mV | tt, sigma of 30 samples | schematic, tia_core extracted | met |
+| s11 | S11 against 100 ohm at 1.010 GHz, from incident and reflected waves | <= -8 dB | -19.4 | -13.33 dB | fast | schematic, tia_core extracted | met |
+| tia_offset_sigma | TIA input-referred offset, sigma at 27 C | sigma <= 2 mV |  | 0.3112 mV | tt, sigma of 30 samples | schematic, tia_core extracted | met |
 | buffer_error | Buffer error with three sigma of offset, settled 2 us into 20 pF and 10 kohm | 3sigma >= -5 and <= 5 mV |  | 1.176 mV | slow vin=0.1, 3sigma of 30 samples | schematic | met |
-| power | Power at typical, receiving, buffer off | <= 20 mW | 17.21 | 17.21 mW | tt | schematic, tia_core extracted | met |
-| rx_sideband_tt | Wanted over image sideband of I + jQ, whole receiver, typical | >= 20 dB | 81.77 | 81.77 dB | tt | schematic, tia_core extracted | met |
-| rx_sideband | Wanted over image sideband of I + jQ, whole receiver | >= 20 dB | 81.77 | 78.02 dB | cold | schematic, tia_core extracted | met |
-| tia_pm_dm | TIA differential-mode loop phase margin | >= 45 deg | 61.81 | 55.72 deg | cold | schematic, tia_core extracted | met |
-| tia_pm_cm | TIA common-mode (CMFB) loop phase margin | >= 45 deg | 58.29 | 53.62 deg | cold | schematic, tia_core extracted | met |
+| power | Power at typical, receiving, buffer off | <= 20 mW | 17.23 | 17.23 mW | tt | schematic, tia_core extracted | met |
+| rx_sideband_tt | Wanted over image sideband of I + jQ, whole receiver, typical | >= 20 dB | 81.87 | 81.87 dB | tt | schematic, tia_core extracted | met |
+| rx_sideband | Wanted over image sideband of I + jQ, whole receiver | >= 20 dB | 81.87 | 78.36 dB | cold | schematic, tia_core extracted | met |
+| tia_pm_dm | TIA differential-mode loop phase margin | >= 45 deg | 59.06 | 52.81 deg | cold | schematic, tia_core extracted | met |
+| tia_pm_cm | TIA common-mode (CMFB) loop phase margin | >= 45 deg | 60.48 | 55 deg | cold | schematic, tia_core extracted | met |
 | buf_pm | Test buffer loop phase margin into 20 pF and 10 kohm | >= 45 deg | 70.04 | 66.55 deg | cold | schematic | met |
-| bias_startup | Bias start-up after the supply settles, fast and slow supply ramps | <= 2 us |  | 0.2916 us | slow tramp_us=0.1 | schematic, tia_core extracted | met |
-| model_gain_agreement | Model conversion gain against the transistor receiver, same corner | <= 0.5 dB | 0.1743 | 0.2839 dB | slow | model against transistors | met |
+| bias_startup | Bias start-up after the supply settles, fast and slow supply ramps | <= 2 us |  | 0.2983 us | cold tramp_us=0.1 | schematic, tia_core extracted | met |
+| model_gain_agreement | Model conversion gain against the transistor receiver, same corner | <= 0.5 dB | 0.1709 | 0.2827 dB | slow | model against transistors | met |
 | seq_failures | Sequencer self-checking bench failures | <= 0 | 0 | 0 | tt | RTL (Icarus) | met |
 | seq_unknown_outputs | Sequencer outputs unknown after reset | <= 0 | 0 | 0 | tt | RTL (Icarus) | met |
-| seq_setup_slack | Sequencer worst setup slack, slow and fast, 5 % derate | >= 0 ns | 77.75 | 77.75 ns | tt | routed netlist (OpenROAD) | met |
-| seq_hold_slack | Sequencer worst hold slack, slow and fast, 5 % derate | >= 0 ns | 0.11 | 0.11 ns | tt | routed netlist (OpenROAD) | met |
+| seq_setup_slack | Sequencer worst setup slack, slow and fast, 5 % derate | >= 0 ns | 77.81 | 77.81 ns | tt | routed netlist (OpenROAD) | met |
+| seq_hold_slack | Sequencer worst hold slack, slow and fast, 5 % derate | >= 0 ns | 0.1 | 0.1 ns | tt | routed netlist (OpenROAD) | met |
 | seq_route_violations | Sequencer routing violations after the stock flow | <= 0 | 0 | 0 | tt | routed netlist (OpenROAD) | met |
-| rx_gain_imbalance | I/Q gain imbalance of the whole receiver, systematic at each corner | <= 0.3 dB (stretch) | 0.0005132 | 0.001639 dB | cold | schematic, tia_core extracted | met |
-| rx_phase_imbalance | I/Q phase imbalance of the whole receiver, systematic at each corner | <= 2 deg (stretch) | 0.008716 | 0.0102 deg | slow | schematic, tia_core extracted | met |
-| lo_gain_error_sigma | LO generator mismatch: I/Q gain error from pulse widths, sigma | sigma <= 0.1 dB (stretch) |  | 0.05816 dB | tt, sigma of 30 samples | schematic | met |
-| lo_phase_error_sigma | LO generator mismatch: quadrature error of pulse centres, sigma | sigma <= 0.667 deg (stretch) |  | 0.31 deg | tt, sigma of 30 samples | schematic | met |
-| path_gain_sigma | One switch-and-TIA path: gain at 10 MHz, sigma | sigma <= 0.0707 dB (stretch) |  | 0.01668 dB | tt, sigma of 30 samples | schematic, tia_core extracted | met |
-| path_phase_sigma | One switch-and-TIA path: phase at 10 MHz, sigma | sigma <= 0.471 deg (stretch) |  | 0.111 deg | tt, sigma of 30 samples | schematic, tia_core extracted | met |
-| noise_figure | DSB noise figure, estimated from .noise of the TIA with switch and source resistance | <= 8 dB (stretch) | 7.687 | 9.086 dB | slow | schematic, tia_core extracted | missed (stretch, gates nothing) |
-| evm_16qam | 16-QAM EVM from the model carrying each mismatch sample's imbalance | 3sigma <= 3 % (stretch) |  | 0.9324 % | tt, 3sigma of 30 samples | model | met |
-| buf_wake | Buffer woken with the mux already on vin: error 2 us after buf_en rises | >= -5 and <= 5 mV |  | 0.0055 mV | slow | schematic | met |
-| lo_nonoverlap | Least gap between adjacent LO pulses at the switch gates, through 0.7 V (VCM plus a switch Vth): never an overlap | >= 0 ps | 9.38 | 3.578 ps | fast | schematic | met |
-| lo_skew_sensitivity | I/Q phase error per ps of CLKP/CLKN skew: the datasheet allows 5 ps, which then costs at most the 0.26 deg the phase budget leaves | <= 0.052 deg/ps | 0.03812 | 0.04163 deg/ps | cold | schematic | met |
-| tia_recover | Both TIAs return to VCM from inputs and outputs at VDD (a supply glitch), bias running: time into the 5 % bands | <= 2 us | 0.155 | 0.1847 us | cold | schematic, tia_core extracted | met |
+| rx_gain_imbalance | I/Q gain imbalance of the whole receiver, systematic at each corner | <= 0.3 dB (stretch) | 0.0005853 | 0.001559 dB | cold | schematic, tia_core extracted | met |
+| rx_phase_imbalance | I/Q phase imbalance of the whole receiver, systematic at each corner | <= 2 deg (stretch) | 0.008391 | 0.009265 deg | cold | schematic, tia_core extracted | met |
+| lo_gain_error_sigma | LO generator mismatch: I/Q gain error from pulse widths, sigma | sigma <= 0.1 dB (stretch) |  | 0.05831 dB | tt, sigma of 30 samples | schematic | met |
+| lo_phase_error_sigma | LO generator mismatch: quadrature error of pulse centres, sigma | sigma <= 0.667 deg (stretch) |  | 0.311 deg | tt, sigma of 30 samples | schematic | met |
+| path_gain_sigma | One switch-and-TIA path: gain at 10 MHz, sigma | sigma <= 0.0707 dB (stretch) |  | 0.01495 dB | tt, sigma of 30 samples | schematic, tia_core extracted | met |
+| path_phase_sigma | One switch-and-TIA path: phase at 10 MHz, sigma | sigma <= 0.471 deg (stretch) |  | 0.1232 deg | tt, sigma of 30 samples | schematic, tia_core extracted | met |
+| noise_figure | DSB noise figure, estimated from .noise of the TIA with switch and source resistance | <= 8 dB (stretch) | 7.687 | 9.087 dB | slow | schematic, tia_core extracted | missed (stretch, gates nothing) |
+| evm_16qam | 16-QAM EVM from the model carrying each mismatch sample's imbalance | 3sigma <= 3 % (stretch) |  | 0.9249 % | tt, 3sigma of 30 samples | model | met |
+| buf_wake | Buffer woken with the mux already on vin: error 2 us after buf_en rises | >= -5 and <= 5 mV |  | 0.0056 mV | slow | schematic | met |
+| lo_nonoverlap | Least gap between adjacent LO pulses at the switch gates, through 0.7 V (VCM plus a switch Vth): never an overlap | >= 0 ps | 9.494 | 3.625 ps | fast | schematic | met |
+| lo_skew_sensitivity | I/Q phase error per ps of CLKP/CLKN skew: the datasheet allows 5 ps, which then costs at most the 0.26 deg the phase budget leaves | <= 0.052 deg/ps | 0.03838 | 0.04162 deg/ps | cold | schematic | met |
+| tia_recover | Both TIAs return to VCM from inputs and outputs at VDD (a supply glitch), bias running: time into the 5 % bands | <= 2 us | 0.168 | 0.1956 us | cold | schematic, tia_core extracted | met |
 | tia_cm_fast_hot | TIA output common mode in self-test at fast transistors, low supply and 85 C, within the benches' window | >= 0.15 and <= 0.45 V |  | 0.2629 V | fast temp=85 vdd=1.08 | schematic, tia_core extracted | met |
 | selftest | Self-test run through the sequencer: worst ATEST reading against the selected node at the end of each strobe cycle | >= -5 and <= 5 mV | 0.004979 | 0.004979 mV | tt | schematic, tia_core extracted | met |
-| iq_gain_imbalance_db | worst corner plus three sigma of LO and path mismatch | <= 0.3 | | 0.1899 | goal | schematic, tia_core extracted | met |
-| iq_phase_imbalance_deg | worst corner plus three sigma of LO and path mismatch | <= 2 | | 1.053 | goal | schematic, tia_core extracted | met |
-| tia_core_offset_sigma | Input-referred offset sigma of the I TIA of the extracted core, inputs shorted by tst, 30 fixed-seed samples | sigma <= 2 mV |  | 0.2422 mV | tt, sigma of 30 samples | extracted | met |
+| iq_gain_imbalance_db | worst corner plus three sigma of LO and path mismatch | <= 0.3 | | 0.1876 | goal | schematic, tia_core extracted | met |
+| iq_phase_imbalance_deg | worst corner plus three sigma of LO and path mismatch | <= 2 | | 1.079 | goal | schematic, tia_core extracted | met |
+| tia_core_offset_sigma | Input-referred offset sigma of the I TIA of the extracted core, inputs shorted by tst, 30 fixed-seed samples | sigma <= 2 mV |  | 0.2119 mV | tt, sigma of 30 samples | extracted | met |
 
 <!-- end of electrical table -->
 
