@@ -26,7 +26,7 @@ folder beside it, on 2026-12-22:
 | column | commit | time (UTC) | load beside it | verdicts |
 |---|---|---|---|---|
 | ae5a641 | ae5a641, before any change | 14:51 to 15:23 | other simulations, load 6 to 17 on 8 cores | both SIGNOFF PASS (lock not compared: no shared folder beside that clone) |
-| d76becd | after the rx, model, LO-record (first cut) and buffer step changes | 16:39 to 17:00 | three simulations of other work, load about 11 | both SIGNOFF PASS |
+| d76becd | after the rx, model, LO-record (first cut) and buffer step changes | 16:39 to 17:00 | three other simulations, load about 11 | both SIGNOFF PASS |
 | final | 2c85490: the redrawn core, the exact reduction, every change below (later commits change documents only) | 17:55 to 18:10 | two niced simulations, load about 9 | both SIGNOFF PASS |
 
 CPU time on this machine reads up to 15 % high when other jobs share it (the same 40 ns rx run took 84
