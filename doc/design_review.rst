@@ -102,8 +102,9 @@ each with the run that made it.
      - serious
      - at most eight whole-receiver transients, each <= 10 CPU-minutes at its slowest corner; no fault
        reruns a whole-receiver bench
-     - the CPU-minutes that .ci/run prints (125.6 in the run named in the README); rx timed at tt
-       before and after in doc/rx_runtime.md; the model bench's receiver run stops after 160 ns
+     - the CPU-minutes that .ci/run prints (63.4 in the run named in the README, against a budget of
+       72.9 there; doc/ci_cost.md); rx timed at tt before and after in doc/rx_runtime.md; the model
+       bench's receiver run stops after 90 ns
    * - D4
      - LO widths at VDD/2 overstate the model's gain at slow
      - minor
