@@ -98,7 +98,9 @@ into an overlap and fail lo_nonoverlap; a settling count one cycle short fails s
 input pair's well tied to VDD in layout/tia_core.py fails LVS.
 
 Each block's shortest benches were also run once at the crossings of the corners (slow and cold; fast and
-hot at low supply; passives against transistors), outside CI, with the results in doc/crossings.md.
+hot at low supply; passives against transistors), outside CI, with the results in doc/crossings.md; those
+runs simulated the core as drawn before its straps, with the benches' earlier records, and were not run
+again.
 
 The clock: the retimed LO makes the I/Q phase independent of the divider's skew, but not of the clock's own
 duty cycle nor of skew between CLKP and CLKN. At tt 1 % of duty error costs 0.175 dB of gain imbalance and
