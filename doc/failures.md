@@ -200,8 +200,9 @@ bench and corner named.
   3 um), z on TopMetal1 and bb on a 4 um Metal3 strap beside R_B and the tst gate, with via arrays over
   every crossing; the supply and bias ports are labelled at the bank. By hand from the drawn straps and
   the kit's figures (Metal2 to Metal5 88, TopMetal1 18 mohm a square, 9 ohm a via, 2.2 ohm a TopVia1)
-  the wiring in series with R_B is 0.90 ohm (1.5 %) and with R_Z 10.4 ohm (1.9 %); `make rc-check`
-  (doc/rc_check.md) shows the rest.
+  the wiring in series with R_B is 0.90 ohm (1.5 %) and with R_Z 10.4 ohm (1.9 %). With the tst gate it
+  is 2.7 ohm (4.6 %), over the 2 % rule (signoff/pending, tia_core_wiring). `make rc-check`, which would
+  show the rows with wire resistance, has not yet run to its end (signoff/pending, rc_check).
 - **The pair's centroid did not cancel the tail's own IR drop** (design review): its rows held A:B as
   3:2, 2:3, 2:3, 3:2 on a tail strap fed from one end, about 0.28 mV of systematic offset. Fix: five rows
   of four units, ABBA and BAAB, each row's tail track fed at the array's centre by a Metal4 strap from
@@ -210,7 +211,8 @@ bench and corner named.
   0.5 um tracks). Cause: the straps and a via column on every finger added about 185 fF to each output
   and 345 fF to each first-stage node (Magic, capacitance only). Fix: via columns only on the output
   stage and the tst gate, whose wiring is in series with R_Z and the switch; 3 um TopMetal1 for out and
-  4 um spine columns; 52.5 deg (signoff/pending, tia_pm_target).
+  4 um spine columns; 52.5 deg with the earlier reduction, 52.8 deg in the CI run named in the README
+  (signoff/pending, tia_pm_target).
 - **Slt.c on Metal5** (signoff run signoff/tia_core.toml, drc): the feed of the vss plane under C_BB2, one
   Metal5 region 81 um tall over the spine, was wider than 30 um without slits. Fix: the feed is cut into
   strips 20 um tall, each tied to every vss column by a via array.
