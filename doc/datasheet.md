@@ -260,6 +260,7 @@ it, 300 by 726 um. In each TIA the input pair is five ABBA rows on a tail strap 
 then the output stage and the ABBA first-stage loads, a row of C_C and R_Z, the tst gate, R_B and R_F, and
 one row of C_BB2 and C_F pieces in ABBA order. The in, out and z nets run on TopMetal1 straps (drawn
 hollow) and bb on a Metal3 strap beside R_B and the tst gate, with via arrays at every crossing; the supply
-and bias ports are labelled at the bank, between the two TIAs. The wiring
-resistance in series with the core's resistors, and what it does to gain, S11, noise figure and the loop
-margins, is recorded in doc/rc_check.md.
+and bias ports are labelled at the bank, between the two TIAs. The effect of
+the wiring resistance on gain, S11, noise figure and the loop margins is to be recorded by `make
+rc-check` in doc/rc_check.md, which has not yet run to its end; every figure of this datasheet comes
+from the capacitance-only extraction.
