@@ -194,3 +194,10 @@ each with the run that made it.
      - step control is judged by gain, S11, power and the two imbalances, and the sideband figure is
        held only to its row
      - doc/ci_cost.md (the same record read from 30 to 60 ns of settling)
+   * - P3
+     - datasheet claims wider than the runs: TST and LO_EN, tester limits, sampling edge, duty
+       allowance, output common mode
+     - moderate
+     - restated as the runs show
+     - rows seq_failures and tia_cm_fast_hot; no run of the fast and hot readings or the slow and cold
+       clock

@@ -114,7 +114,7 @@ module seq_tb;
     if (outputs !== idle) fail($sformatf("%s: %s, expected %s", where, bits(outputs), bits(idle)));
   endtask
 
-  // the tester reads at the edge where strobe falls
+  // read at the edge where strobe falls, before sel moves on
   task automatic check_reading(int run, int k);
     int  index = (k - FIRST_SELECT) / STEP_CYCLES;
     real reading = atest;

@@ -87,9 +87,9 @@ def check_one_hot(rec, time, level):
 
 def measure(rec):
     """For strobe k, the sampling instant is the clk10m rising edge that ends the strobe cycle (through VDD/2),
-    where the tester reads ATEST; sel_k alone must be high there and in the middle of the strobe, and no two
-    selects may be high together for longer than OVERLAP anywhere. The error is
-    ATEST minus input k's node at that instant. err_mv is the worst of the eight, with its sign."""
+    the last instant before sel moves on; sel_k alone must be high there and in the middle of the strobe, and
+    no two selects may be high together for longer than OVERLAP anywhere. The error is ATEST minus input k's
+    node at that instant. err_mv is the worst of the eight, with its sign."""
     time = rec.scale
     level = 0.5 * float(np.median(rec.get("vdd")))
     edges = crossings(time, rec.get("clk10m"), level, True)

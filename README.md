@@ -105,7 +105,8 @@ again.
 The clock: the retimed LO makes the I/Q phase independent of the divider's skew, but not of the clock's own
 duty cycle nor of skew between CLKP and CLKN. At tt 1 % of duty error costs 0.175 dB of gain imbalance and
 5 ps of skew 0.16 deg of phase imbalance (`make clock`), so the datasheet holds the clock to 50 +/- 0.5 %
-and 5 ps.
+and 5 ps. At slow and cold 0.5 % of duty error costs more than the datasheet keeps for it, so that
+allowance keeps the gain imbalance within its budget at tt only.
 
 ![I and Q outputs at tt](doc/plots/rx_iq_tt.png)
 ![LO phases at tt](doc/plots/lo_pulses_tt.png)

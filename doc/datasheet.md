@@ -37,8 +37,8 @@ outputs and the bias nodes at one pin.
 |---|---|---|---|
 | RFP, RFN | input | RF, DC at VCM | differential RF input, 100 ohm; must be AC-coupled or floating (a balun's secondary), because the pins sit at VCM through the switches |
 | CLKP, CLKN | input | VDD | differential 2 GHz clock, rail to rail; the LO is 1 GHz |
-| OUTIP, OUTIN | output | VDD, common mode VCM | differential I baseband output |
-| OUTQP, OUTQN | output | VDD, common mode VCM | differential Q baseband output |
+| OUTIP, OUTIN | output | VDD | differential I baseband output; the CMFB sets its common mode near VCM, and at fast transistors and 85 C it sits below VCM (row tia_cm_fast_hot) |
+| OUTQP, OUTQN | output | VDD | differential Q baseband output, common mode as OUTIP and OUTIN |
 | ATEST | output | VDDIO | test buffer output; high impedance while BUF_EN is low |
 | CLK10M | input | VDD | 10 MHz sequencer clock |
 | RST_N | input | VDD | asynchronous reset of the sequencer, active low |
@@ -66,7 +66,8 @@ outputs and the bias nodes at one pin.
 | load on each baseband output | | 0.5 | | pF |
 | load on ATEST | | 20 pF parallel 10 kohm | | |
 
-The clock limits follow from the section Clock requirements.
+The clock limits follow from the section Clock requirements. The duty cycle allowance keeps the gain
+imbalance within its budget at tt only.
 
 ## Electrical characteristics
 
@@ -139,12 +140,14 @@ clock error alone (`make clock`; run of 2026-12-22, 02:44 to 03:05 UTC):
 | CLKN 5 ps late | 0.012 dB | 0.144 deg | 56.9 dB | 22.34 dB |
 | CLKN 5 ps early | 0.011 dB | 0.162 deg | 56.3 dB | 22.33 dB |
 
-The gain imbalance grows by about 0.175 dB for each 1 % of duty error. Three sigma of the mismatch of the
-LO generator and of the two paths take 0.188 dB of the 0.3 dB gain imbalance limit (30 samples at tt,
-the sign-off run named in the electrical table), and the worst corner's own imbalance 0.002 dB, so the
-duty cycle must stay within 50 +/- 0.5 %, which costs at most 0.088 dB at tt. The remaining 0.02 dB is
-kept for the duty sensitivity at the other corners, where the clock runs were not made. Skew costs about 0.03 deg a ps at tt and at most 0.052 deg a ps at any corner
-(row lo_skew_sensitivity), so 5 ps costs at most 0.26 deg of the 2 degree phase limit.
+At tt the gain imbalance grows by about 0.175 dB for each 1 % of duty error. Three sigma of the mismatch
+of the LO generator and of the two paths take 0.188 dB of the 0.3 dB gain imbalance limit (30 samples at
+tt, the sign-off run named in the electrical table), and the worst corner's own imbalance 0.002 dB. The
+duty cycle is held to 50 +/- 0.5 %, which costs about 0.088 dB at tt, with 0.02 dB kept beside it. At slow
+and cold, 0.5 % of duty error costs more than the 0.088 dB and the 0.02 dB together, so the allowance
+keeps the gain imbalance within its budget at tt only. Skew costs about 0.03 deg a ps at tt and at most
+0.052 deg a ps at any corner (row lo_skew_sensitivity), so 5 ps costs at most 0.26 deg of the 2 degree
+phase limit.
 
 ## Power-up
 
@@ -186,24 +189,27 @@ parameter of the sequencer, 25 cycles (2.5 us) in this design.
 | 235 | 1 | 0 | 0 | 0 | 0 | 0 |
 | 236 and later | 1 | 0 | 0 | 0 | 0 | 1 |
 
-k runs from 0 to 7. TST closes one cycle before LO_EN falls and opens one cycle after LO_EN rises, so
-the TIAs never see the LO running with their inputs shorted. A run takes 236 cycles (23.6 us). START
-must meet the setup time of the sequencer's flip-flops to CLK10M. Holding START high, or pulsing it
-during a run, starts nothing; a new run needs START low for at least one cycle and then high.
+k runs from 0 to 7. TST closes one cycle before LO_EN falls and opens one cycle after LO_EN rises. The TIA
+inputs are therefore shorted before the LO stops and until after it restarts, and the TIAs never see the
+LO stop or start with their inputs open. The LO runs with the inputs shorted in cycles 0 and 234 (while
+CLKP and CLKN run), and in those two cycles each LO pulse connects RFP and RFN across the closed TST
+switches. A run takes 236 cycles (23.6 us). START must meet the setup time of the sequencer's flip-flops
+to CLK10M. Holding START high, or pulsing it during a run, starts nothing; a new run needs START low for
+at least one cycle and then high.
 
 ### Tester procedure
 
-1. Apply VDD and VDDIO, run CLK10M, hold RST_N low for at least one CLK10M cycle, and release it.
-   CLKP and CLKN may stop once LO_EN has fallen (cycle 1); the self-test run had them running until
-   then. Load ATEST with no more than 20 pF and no less than 10 kohm.
+1. At 27 C, apply VDD at 1.2 V and VDDIO at 3.3 V, run CLK10M, hold RST_N low for at least one CLK10M
+   cycle, and release it. CLKP and CLKN may stop once LO_EN has fallen (cycle 1); the self-test run had
+   them running until then. Load ATEST with no more than 20 pF and no less than 10 kohm.
 2. Hold START low over one rising CLK10M edge, then high. The first rising edge that sees it high is
    edge 0.
-3. Sample ATEST at each rising CLK10M edge that ends a STROBE cycle (the edge at which STROBE falls):
-   edges 52 + 26 k for input k, k = 0 to 7. Each input has then settled for 26 cycles (2.6 us), and its
-   select is still held at that edge.
+3. Sample ATEST while STROBE is high, in cycle 51 + 26 k for input k (k = 0 to 7), before the rising
+   CLK10M edge 52 + 26 k at which STROBE falls. SEL moves to the next input at that edge, so a reading
+   taken at or after it is not valid. Each input has then settled for almost 26 cycles (2.6 us).
 4. Check that DONE is high from edge 236, and judge the eight readings against the limits below.
 
-| step | edge | node | reads | tt | range over the corners | limit |
+| step | read before edge | node | reads | tt | range over the corners | limit |
 |---|---|---|---|---|---|---|
 | 1 | 52 | OUTIP | I TIA output, inputs shorted | 0.2848 V | 0.2512 to 0.2935 V | 0.20 to 0.35 V |
 | 2 | 78 | OUTIN | I TIA output, inputs shorted | 0.2848 V | 0.2512 to 0.2935 V | 0.20 to 0.35 V |
@@ -216,16 +222,22 @@ during a run, starts nothing; a new run needs START low for at least one cycle a
 | 2 - 1 | | OUTIN - OUTIP | I offset times the self-test noise gain | 0 | | within +/- 27 mV |
 | 4 - 3 | | OUTQN - OUTQP | Q offset times the self-test noise gain | 0 | | within +/- 27 mV |
 
-The tt and corner figures are the selftest bench's readings at tt, slow, cold and fast
-(`signoff sim signoff/humiq.toml selftest --corner tt,slow,cold,fast`, 2026-12-22 at 03:17 UTC; tia_core
-extracted, the other blocks schematic, no mismatch). Every reading was within 0.0073 mV of its node at
-every corner. The single-ended limits are the range over the corners widened by 50 mV at each end, for
-mismatch, the buffer's own error (row buffer_error) and supplies between the corners. The difference of
-two readings of one channel holds its offset times the self-test noise gain, which is 13.6 to 17.3 over
-the corners (model bench, tia_offset deck with its .ac), and the buffer's offset cancels in it. 27 mV is
-2 mV at the input at the lowest gain, the specification's limit for one sigma of offset and seven times
-the sigma of this design (row tia_offset_sigma), so the difference limits screen gross faults and not
-the normal spread.
+The tt and corner figures are the selftest bench's readings at tt, slow, cold and fast (`signoff sim
+signoff/humiq.toml selftest --corner tt,slow,cold,fast`, 2026-12-22 at 03:17 UTC; tia_core extracted, the
+other blocks schematic, no mismatch). The bench reads ATEST where the CLK10M edge that ends each STROBE
+cycle crosses VDD/2, before SEL has moved, and every reading was within 0.0073 mV of its node at every
+corner. The single-ended limits are the range over the corners widened by 50 mV at each end, for mismatch
+and the buffer's own error (row buffer_error). They hold at the four corners of the electrical table. The
+procedure runs at the typical conditions (step 1), where the bench ran typical transistors only. The
+limits do not cover the whole operating range. At fast transistors and 85 C, a crossing that none of the
+four corners holds, a good part's VCM reading can exceed its upper limit (VDD 1.32 V) and its VREF_N
+reading can fall below its lower limit (VDD 1.08 V).
+
+The difference of two readings of one channel holds its offset times the self-test noise gain, which is
+13.6 to 17.3 over the corners (model bench, tia_offset deck with its .ac), and the buffer's offset cancels
+in it. 27 mV is 2 mV at the input at the lowest gain, the specification's limit for one sigma of offset
+and seven times the sigma of this design (row tia_offset_sigma), so the difference limits screen gross
+faults and not the normal spread.
 
 Each select shares the charge on the multiplexer output and the buffer input with the node it selects.
 At tt VREF_P was pulled by 179 mV, OUTIP (the first select, after the output was left open) by 65 mV
