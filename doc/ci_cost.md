@@ -12,6 +12,9 @@ ae5a641 on the same machine.
 this work, idle but for the start of two other jobs: 8.38 CPU-minutes. The budget on this machine is
 therefore 8.7 x 8.38 = 72.9 CPU-minutes.
 
+On another 8-core machine, on 2026-12-23 from 05:43 to 05:53 UTC with nothing else running, the same
+command took 9.75 CPU-minutes, so the budget there is 8.7 x 9.75 = 84.8 CPU-minutes.
+
 ## Table
 
 Each row is one bench of `signoff run signoff/humiq.toml` or `signoff run signoff/tia_core.toml`, with
@@ -56,6 +59,18 @@ budget of 72.9, and 14 minutes on 8 cores.
 | seq_tb | one Icarus run | 0.02 | 0.02 | 0.02 |
 | remainder | the flow (4.4, 1.7, 1.6), pytest (about 1), layout, extraction, DRC, LVS, signoff | 8.2 | 5.6 | 5.8 |
 | total, as .ci/run printed it |  | 123.2 | 79.8 | 63.4 |
+
+Later .ci/run totals, each in a fresh clone with an empty HOME and a read-only copy of the shared folder
+beside it, against the reference taken on the same machine:
+
+| commit | date, time (UTC) | load beside it | reference, CPU-minutes | .ci/run, CPU-minutes | ratio | wall time | verdicts |
+|---|---|---|---|---|---|---|---|
+| 2c85490 | 2026-12-22, 17:55 to 18:10 | two niced simulations | 8.38 | 63.4 | 7.57 | 14 min | both SIGNOFF PASS |
+| 89aeb8d | 2026-12-23, 05:55 to 06:12 | none | 9.75 | 79.2 | 8.12 | 17 min | both SIGNOFF PASS |
+
+89aeb8d changes documents and comments only against 2c85490, so its benches' shares were not timed again.
+Its reference was timed alone on an idle machine, one job on one core, while .ci/run ran its own jobs side
+by side (load 8.8 on 8 cores at 06:04), and CPU time reads higher under such load (see above).
 
 ## What changed
 
