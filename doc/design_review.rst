@@ -199,5 +199,4 @@ each with the run that made it.
        allowance, output common mode
      - moderate
      - restated as the runs show
-     - rows seq_failures and tia_cm_fast_hot; no run of the fast and hot readings or the slow and cold
-       clock
+     - rows seq_failures and tia_cm_fast_hot; fast and hot readings and slow and cold clock not run
