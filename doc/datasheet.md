@@ -227,8 +227,8 @@ signoff/humiq.toml selftest --corner tt,slow,cold,fast`, 2026-12-22 at 03:17 UTC
 other blocks schematic, no mismatch). The bench reads ATEST where the CLK10M edge that ends each STROBE
 cycle crosses VDD/2, before SEL has moved, and every reading was within 0.0073 mV of its node at every
 corner. The single-ended limits are the range over the corners widened by 50 mV at each end, for mismatch
-and the buffer's own error (row buffer_error). They hold at the four corners of the electrical table. The
-procedure runs at the typical conditions (step 1), where the bench ran typical transistors only. The
+and the buffer's own error (row buffer_error), so every corner's reading lies 50 mV or more inside them.
+The procedure runs at the typical conditions (step 1), where the bench ran typical transistors only. The
 limits do not cover the whole operating range. At fast transistors and 85 C, a crossing that none of the
 four corners holds, a good part's VCM reading can exceed its upper limit (VDD 1.32 V) and its VREF_N
 reading can fall below its lower limit (VDD 1.08 V).
